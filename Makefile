@@ -1,0 +1,56 @@
+# SCPA6 build: layouts, netlists and LEF from source, then sign-off
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+# the venv holds only the dependencies; the package runs from the work tree, so that a
+# patched copy of the project runs its own code
+VENV ?= $(HOME)/.venvs/alfscpaprims
+PYTHON := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
+
+CELLS := cap_array
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LEFS := $(CELLS:%=build/lef/%.lef)
+SOURCES := $(wildcard alfscpaprims/*.py alfscpaprims/*/*.py)
+
+.PHONY: all layout signoff test pytest check-layout venv clean
+
+all: layout signoff
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet "klayout>=0.30" numpy pytest
+	touch $@
+
+layout: $(GDS) $(NETLISTS) $(LEFS)
+
+build/gds/cap_array.gds: $(SOURCES) | $(VENV)/.installed
+	@mkdir -p $(@D)
+	$(PYTHON) -m alfscpaprims.capacitor_array $@
+
+build/netlist/%.spice: xschem/%.sch xschem/*.sym scripts/xschem_netlist.sh
+	@mkdir -p $(@D) $(HOME)/.xschem
+	scripts/xschem_netlist.sh $* $(@D)
+
+build/lef/%.lef: build/gds/%.gds $(SOURCES) | $(VENV)/.installed
+	@mkdir -p $(@D)
+	$(PYTHON) -m alfscpaprims.lef $< $@
+
+check-layout: $(GDS)
+	$(PYTHON) -m alfscpaprims.checks --require-array $(GDS)
+
+signoff: layout
+	signoff run signoff/scpa6.toml
+
+pytest: layout | $(VENV)/.installed
+	$(PYTHON) -m pytest -q tests
+
+test: pytest signoff
+
+clean:
+	rm -rf build

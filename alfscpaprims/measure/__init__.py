@@ -1,0 +1,1 @@
+"""Post-scripts that turn what the benches write into figures."""

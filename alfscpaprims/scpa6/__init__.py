@@ -1,0 +1,1 @@
+"""Release 1: the 6-bit SCPA array."""

@@ -1,0 +1,88 @@
+# alfscpaprims
+
+alfscpaprims is a Python library of klayout.db layout primitives for switched-capacitor power
+amplifiers (SCPA) on IHP SG13G2, using only the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos
+and the MIM capacitor cap_cmim. Release 1 is SCPA6, a 6-bit array that drives a
+series-resonant load at 2.4 GHz. Two LO waveforms 60 degrees apart drive the two halves of one
+capacitor array, so that the second and third harmonics cancel at the shared top plate, and
+each waveform passes through its own 40-state duty-cycle tuner.
+
+## The design
+
+The capacitor array (cell `cap_array`) holds 126 coded units on the common top plate TOP and
+two probe units, on a 16 x 8 grid in a common-centroid map. Half A and half B alternate in a
+checkerboard, every bit of both halves together has its centroid on the array centre, and
+bits 2 to 4 also have it there for each half alone. A full ring of dummy units surrounds the
+core, with both plates on VSS, and a p+ guard ring on VSS surrounds the whole array.
+
+| Quantity | Value |
+|---|---|
+| unit capacitor | cap_cmim, 3.37 x 3.37 um, 17.575 fF from the kit's model card |
+| capacitance on TOP | 126 units, 2.214 pF nominal |
+| unit cell pitch | 6.0 x 6.6 um |
+| positions | 16 x 8 core, 18 x 10 with the dummy ring |
+
+Each unit's TopMetal1 plate runs up into its row's TopMetal1 rail, and every rail is joined
+by TopMetal2 straps on the column boundaries to the TOP pin at the top edge. Each bottom plate
+(Metal5) lands through a via stack on a Metal2 pad, its pin, where the unit's switch slice
+will connect. The probe units are drawn exactly as the coded ones, but their rail pieces
+belong to the VSS ring, so their top plates add nothing to TOP.
+
+### Ports of cap_array
+
+| Port | Description |
+|---|---|
+| TOP | common top plate, TopMetal2 at the top edge |
+| A0, A1[1:0], ..., A5[31:0] | bottom plates of half A, 2^k units for bit k, Metal2 |
+| PROBE_A | bottom plate of half A's probe unit, Metal2 |
+| B0, B1[1:0], ..., B5[31:0], PROBE_B | the same for half B |
+| VSS | guard ring, dummies and probe top plates, Metal1 |
+
+### Figures
+
+Run `signoff sim signoff/scpa6.toml weights` for the current figures. On the extracted array
+at tt, the worst bit weight error is 0.020 LSB of one half (limit 0.1), the extracted unit
+capacitance to TOP is 18.29 fF, of which 0.7 fF is the plate and rail wiring, and the array
+covers 7647 um2 with its guard ring. doc/budget.rst gives the run times.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| alfscpaprims/tech.py | layer numbers and the kit's rule values the primitives use |
+| alfscpaprims/devices.py | cap_cmim unit, via arrays and via stacks |
+| alfscpaprims/guard_ring.py | closed p+ substrate ring |
+| alfscpaprims/centroid.py | the common-centroid unit map |
+| alfscpaprims/capacitor_array.py | the cell cap_array |
+| alfscpaprims/lef.py | LEF abstracts from the drawn layout |
+| alfscpaprims/checks.py | the project's own layout rule check (dummy ring, guard ring) |
+| alfscpaprims/measure/ | post-processing of bench output |
+| alfscpaprims/scpa6/design.py | the design point of SCPA6 |
+| xschem/ | schematics and symbols |
+| benches/ | ngspice benches |
+| signoff/ | sign-off configuration, the locked specification and the pending list |
+| doc/ | design review findings, run times |
+
+## Building and signing off
+
+The project needs the tool `signoff`, which judges what the project builds: the kit's DRC,
+LVS and extraction, the specification rows over corners and mismatch, the committed views and
+the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. While parts of
+SCPA6 are not built yet, the run ends `SIGNOFF OPEN` and prints the rows of signoff/pending.
+
+It also needs, on PATH, KLayout, Magic, netgen, ngspice and xschem, the IHP SG13G2 kit under
+$PDK_ROOT (default /opt/pdk), python3 with venv, and make. The Makefile sets up its own venv
+with klayout, numpy and pytest, in $HOME/.venvs/alfscpaprims.
+
+Build every layout, netlist and LEF, and sign off the block:
+
+    make
+
+Run the tests and then the sign-off:
+
+    make test
+
+`make layout` builds without signing off, and `make check-layout` runs the project's own
+layout rule check on every built GDS. Layouts, netlists and sign-off results go to build/.
+The weights figure comes from the netlist that signoff extracts with Magic; the project has
+no second extraction yet.
