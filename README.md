@@ -40,10 +40,12 @@ belong to the VSS ring, so their top plates add nothing to TOP.
 
 ### Figures
 
-Run `signoff sim signoff/scpa6.toml weights` for the current figures. On the extracted array
-at tt, the worst bit weight error is 0.020 LSB of one half (limit 0.1), the extracted unit
-capacitance to TOP is 18.29 fF, of which 0.7 fF is the plate and rail wiring, and the array
-covers 7647 um2 with its guard ring. doc/budget.rst gives the run times.
+The whole run `signoff run signoff/scpa6.toml` measures the worst bit weight error on the
+extracted array at 0.019 to 0.022 LSB of one half over the five corners (limit 0.1, worst at
+ff_cold). `signoff sim signoff/scpa6.toml weights --corner tt` gives the extracted unit
+capacitance to TOP as 18.29 fF, of which about 0.7 fF is the wiring of the plate, rail and
+landing. The array covers 7647 um2 with its guard ring (lvs figure cap_array.area_um2).
+doc/budget.rst gives the run times.
 
 ## Layout
 
@@ -72,7 +74,8 @@ SCPA6 are not built yet, the run ends `SIGNOFF OPEN` and prints the rows of sign
 
 It also needs, on PATH, KLayout, Magic, netgen, ngspice and xschem, the IHP SG13G2 kit under
 $PDK_ROOT (default /opt/pdk), python3 with venv, and make. The Makefile sets up its own venv
-with klayout, numpy and pytest, in $HOME/.venvs/alfscpaprims.
+with klayout, numpy and pytest, in $HOME/.venvs/alfscpaprims. All three are served by PyPI
+here, so no package is replaced.
 
 Build every layout, netlist and LEF, and sign off the block:
 
