@@ -19,9 +19,9 @@ Capacitor array
    * - ``make layout`` (cap_array GDS, xschem netlist, LEF)
      - 1.0
      - 0.9
-   * - pytest, 187 tests
-     - 8.7
-     - 8.8
+   * - pytest, 267 tests
+     - 8.2
+     - 9.5
    * - drc (kit's KLayout deck, cap_array)
      - 9.8
      - 12
@@ -39,7 +39,7 @@ Capacitor array
      - 7
    * - whole ``.ci/run``, venv included
      - 41
-     - 47
+     - 48
 
 One run of the weights bench (one AC point on the extracted array) takes 0.03 s in ngspice
 and 0.10 s with the post-script; ``signoff sim signoff/scpa6.toml weights --corner tt`` takes
