@@ -29,7 +29,7 @@ class Nets:
         for name in tech.LAYERS:
             if name.endswith(".pin") or name.endswith(".text"):
                 continue
-            self.regions[name] = self._flat(name)
+            self.regions[name] = tech.flat_region(layout, cell, name)
         self.regions["Diffusion"] = self.regions["Activ"] - self.regions["GatPoly"]
 
         conductors = ["Diffusion", "GatPoly", "Cont", "MIM", "Vmim"] + tech.METALS + list(tech.VIAS.values())
@@ -54,13 +54,6 @@ class Nets:
         for metal in tech.METALS:
             for suffix in (".pin", ".text"):
                 self._collect_labels(metal, metal + suffix)
-
-    def _flat(self, name):
-        number, datatype = tech.LAYERS[name]
-        index = self.layout.find_layer(number, datatype)
-        if index is None:
-            return db.Region()
-        return db.Region(self.cell.begin_shapes_rec(index))
 
     def _join(self, first, second):
         self.extractor.connect(self.regions[first], self.regions[second])

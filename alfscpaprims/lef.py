@@ -34,14 +34,6 @@ class Label:
     point: db.Point
 
 
-def _flat(layout, cell, name):
-    number, datatype = tech.LAYERS[name]
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
-
-
 def _microns(value, dbu):
     text = f"{value * dbu:.3f}"
     return "0.000" if text == "-0.000" else text
@@ -92,8 +84,8 @@ def pin_regions(layout, cell, labels):
         here = [label for label in labels if label.metal == metal]
         if not here:
             continue
-        shapes = list(_flat(layout, cell, metal + ".pin").merged().each())
-        drawn = _flat(layout, cell, metal)
+        shapes = list(tech.flat_region(layout, cell, metal + ".pin").merged().each())
+        drawn = tech.flat_region(layout, cell, metal)
 
         carried = {}
         for label in here:
@@ -146,7 +138,7 @@ def obstructions(layout, cell, pins, limit=OBS_LIMIT):
     found = {}
     whole = {}
     for metal in METALS:
-        drawn = _flat(layout, cell, metal)
+        drawn = tech.flat_region(layout, cell, metal)
         if drawn.is_empty():
             continue
         taken = db.Region()

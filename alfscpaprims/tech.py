@@ -3,6 +3,8 @@
 import os
 from pathlib import Path
 
+import klayout.db as db
+
 KIT = "ihp-sg13g2"
 DBU = 0.001
 GRID = 0.005
@@ -125,6 +127,15 @@ def snap(value):
 
 def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+def flat_region(layout, cell, name):
+    """All shapes of a named layer in a cell and its subcells, flattened; empty if absent."""
+    number, datatype = LAYERS[name]
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
 
 
 def layer(layout, name):

@@ -10,11 +10,6 @@ from alfscpaprims.guard_ring import substrate_ring
 from alfscpaprims.scpa6 import design
 
 
-def layer_shapes(layout, cell, name):
-    region = db.Region(cell.begin_shapes_rec(tech.layer(layout, name)))
-    return region
-
-
 def labels(layout, cell, name):
     found = []
     iterator = cell.begin_shapes_rec(tech.layer(layout, name))
@@ -38,7 +33,7 @@ def built(tmp_path_factory):
 
 def test_units_and_their_size(built):
     layout, cell, _ = built
-    mims = list(layer_shapes(layout, cell, "MIM").each())
+    mims = list(tech.flat_region(layout, cell, "MIM").each())
     assert len(mims) == (design.COLUMNS + 2) * (design.ROWS + 2)
     sizes = {(box.bbox().width(), box.bbox().height()) for box in mims}
     assert sizes == {(tech.um(design.UNIT_W), tech.um(design.UNIT_L))}
@@ -55,7 +50,7 @@ def test_every_port_is_labelled_once(built):
 
 def test_top_vias_skip_the_probe_rails(built):
     layout, cell, _ = built
-    vias = layer_shapes(layout, cell, "TopVia2").count()
+    vias = tech.flat_region(layout, cell, "TopVia2").count()
     assert vias == (design.COLUMNS - 1) * design.ROWS - 2
 
 
