@@ -9,10 +9,11 @@ VENV ?= $(HOME)/.venvs/alfscpaprims
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-CELLS := cap_array
+CELLS := cap_array switch_slice mos_sampler
+SCHEMATICS := cap_array switch_slice
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LEFS := $(CELLS:%=build/lef/%.lef)
+NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
+LEFS := build/lef/cap_array.lef
 SOURCES := $(wildcard alfscpaprims/*.py alfscpaprims/*/*.py)
 
 .PHONY: all layout signoff test pytest check-layout venv clean
@@ -33,6 +34,14 @@ build/gds/cap_array.gds: $(SOURCES) | $(VENV)/.installed
 	@mkdir -p $(@D)
 	$(PYTHON) -m alfscpaprims.capacitor_array $@
 
+build/gds/switch_slice.gds: $(SOURCES) | $(VENV)/.installed
+	@mkdir -p $(@D)
+	$(PYTHON) -m alfscpaprims.switch_slice $@
+
+build/gds/mos_sampler.gds: $(SOURCES) | $(VENV)/.installed
+	@mkdir -p $(@D)
+	$(PYTHON) -m alfscpaprims.sampler $@
+
 build/netlist/%.spice: xschem/%.sch xschem/*.sym scripts/xschem_netlist.sh
 	@mkdir -p $(@D) $(HOME)/.xschem
 	scripts/xschem_netlist.sh $* $(@D)
@@ -41,8 +50,8 @@ build/lef/%.lef: build/gds/%.gds $(SOURCES) | $(VENV)/.installed
 	@mkdir -p $(@D)
 	$(PYTHON) -m alfscpaprims.lef $< $@
 
-check-layout: $(GDS)
-	$(PYTHON) -m alfscpaprims.checks --require-array $(GDS)
+check-layout: build/gds/cap_array.gds
+	$(PYTHON) -m alfscpaprims.checks --require-array build/gds/cap_array.gds
 
 signoff: layout
 	signoff run signoff/scpa6.toml

@@ -59,6 +59,13 @@ class ArrayGeometry:
         left = snap((self.pitch_x - self.landing_width) / 2)
         return (left, bottom, snap(left + self.landing_width), snap(bottom + height))
 
+    @property
+    def side_clearance(self):
+        """How far the VSS side bars stand off the dummy columns, so that they keep TM1.b from
+        the dummies' TopMetal1 plates."""
+        plate_left = self.mim_origin[0] + self.unit.top_plate()[0]
+        return snap(max(0.0, RULES["TM1.b"] - plate_left))
+
     def gap(self, boundary_x, solid_left):
         """Ends of the TopMetal1 rail pieces either side of a break at a column boundary.
 
@@ -143,8 +150,9 @@ def draw_cap_array(layout, name="cap_array", geometry=None, sites=None):
     # TopMetal1 rails: TOP along the core rows, VSS on the dummies and under the probes
     rail_bottom, rail_top = geometry.rail
     bar_width = geometry.rail_width
-    left_bar = (-px - bar_width, -px)
-    right_bar = ((columns + 1) * px, (columns + 1) * px + bar_width)
+    clear = geometry.side_clearance
+    left_bar = (-px - clear - bar_width, -px - clear)
+    right_bar = ((columns + 1) * px + clear, (columns + 1) * px + clear + bar_width)
     probe_columns = {row: column for (column, row), site in sites.items() if site.bit == centroid.PROBE}
     for row in range(-1, rows + 1):
         y1 = row * py + rail_bottom

@@ -61,10 +61,11 @@ def test_own_layout_check_passes(built):
 
 def test_geometry_refuses_tight_pitches():
     with pytest.raises(ValueError, match="pitch_x"):
-        ArrayGeometry(pitch_x=4.5).check()
+        ArrayGeometry(pitch_x=7.45).check()
+    ArrayGeometry(pitch_x=7.5).check()
     with pytest.raises(ValueError, match="pitch_y"):
-        ArrayGeometry(pitch_y=6.2).check()
-    ArrayGeometry(pitch_y=6.3).check()
+        ArrayGeometry(pitch_y=8.5).check()
+    ArrayGeometry(pitch_y=8.55).check()
 
 
 def test_probe_must_sit_at_an_outer_column():

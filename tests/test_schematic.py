@@ -147,7 +147,7 @@ def netlist_problems(text, cell="cap_array"):
     return problems
 
 
-def reference_netlist(unit="cap_cmim w=3.37e-6 l=3.37e-6 mm_ok=1"):
+def reference_netlist(unit="cap_cmim w=5.35e-6 l=5.35e-6 mm_ok=1"):
     """A cap_array netlist written by hand, in the form xschem gives."""
     lines = [".subckt cap_array " + " ".join(expanded_ports())]
     for half in HALVES:
@@ -237,17 +237,17 @@ def test_script_fails_without_xschem(tmp_path):
 
 def test_reference_netlist_passes():
     assert netlist_problems(reference_netlist()) == []
-    assert netlist_problems(reference_netlist("cap_cmim w=3.37u l=3.37u mm_ok=1")) == []
+    assert netlist_problems(reference_netlist("cap_cmim w=5.35u l=5.35u mm_ok=1")) == []
 
 
 @pytest.mark.parametrize("unit, expected", [
-    ("cap_cmim w=3.37e-6 l=3.37e-6", "no mm_ok"),
-    ("cap_cmim w=3.37e-6 l=3.37e-6 mm_ok=0", "mm_ok=0"),
-    ("cap_cmim w=3.3701e-6 l=3.37e-6 mm_ok=1", "w=3.3701e-6"),
-    ("cap_cmim w=3.37e-6 l=3.3699e-6 mm_ok=1", "l=3.3699e-6"),
-    ("cap_cmim w=3.37e-6 l=3.37e-6 mm_ok=1 m=1", "parameters"),
-    ("cap_cmim w=3.37x l=3.37e-6 mm_ok=1", "not a number"),
-    ("cap_rfcmim w=3.37e-6 l=3.37e-6 mm_ok=1", "not a cap_cmim"),
+    ("cap_cmim w=5.35e-6 l=5.35e-6", "no mm_ok"),
+    ("cap_cmim w=5.35e-6 l=5.35e-6 mm_ok=0", "mm_ok=0"),
+    ("cap_cmim w=5.3501e-6 l=5.35e-6 mm_ok=1", "w=5.3501e-6"),
+    ("cap_cmim w=5.35e-6 l=5.3499e-6 mm_ok=1", "l=5.3499e-6"),
+    ("cap_cmim w=5.35e-6 l=5.35e-6 mm_ok=1 m=1", "parameters"),
+    ("cap_cmim w=5.35x l=5.35e-6 mm_ok=1", "not a number"),
+    ("cap_rfcmim w=5.35e-6 l=5.35e-6 mm_ok=1", "not a cap_cmim"),
 ])
 def test_bad_unit_is_caught(unit, expected):
     problems = netlist_problems(reference_netlist(unit))
@@ -256,17 +256,17 @@ def test_bad_unit_is_caught(unit, expected):
 
 @pytest.mark.parametrize("start, new, expected", [
     ("XCA0 ", None, "A0 has 0 units"),
-    ("XCA5[1] ", "XCA5[1] TOP A5[0] cap_cmim w=3.37e-6 l=3.37e-6 mm_ok=1", "A5[0] has 2 units"),
-    ("XCB3[7] ", "XCB3[7] VSS B3[7] cap_cmim w=3.37e-6 l=3.37e-6 mm_ok=1", "B3[7] has 0 units"),
-    ("XCA0 ", "XCA0 TOP A6 cap_cmim w=3.37e-6 l=3.37e-6 mm_ok=1", "no bottom-plate port"),
-    ("XCPA ", "XCPA TOP PROBE_A cap_cmim w=3.37e-6 l=3.37e-6 mm_ok=1", "PROBE_A has 0 units"),
-    ("XCPB ", "XCPB PROBE_B VSS cap_cmim w=3.37e-6 l=3.37e-6 mm_ok=1", "PROBE_B has 0 units"),
+    ("XCA5[1] ", "XCA5[1] TOP A5[0] cap_cmim w=5.35e-6 l=5.35e-6 mm_ok=1", "A5[0] has 2 units"),
+    ("XCB3[7] ", "XCB3[7] VSS B3[7] cap_cmim w=5.35e-6 l=5.35e-6 mm_ok=1", "B3[7] has 0 units"),
+    ("XCA0 ", "XCA0 TOP A6 cap_cmim w=5.35e-6 l=5.35e-6 mm_ok=1", "no bottom-plate port"),
+    ("XCPA ", "XCPA TOP PROBE_A cap_cmim w=5.35e-6 l=5.35e-6 mm_ok=1", "PROBE_A has 0 units"),
+    ("XCPB ", "XCPB PROBE_B VSS cap_cmim w=5.35e-6 l=5.35e-6 mm_ok=1", "PROBE_B has 0 units"),
     ("XCD[0] ", None, "51 dummies"),
-    ("XCD[0] ", "XCD[0] VSS TOP cap_cmim w=3.37e-6 l=3.37e-6 mm_ok=1", "connected otherwise"),
-    ("XCD[1] ", "XCD[0] VSS VSS cap_cmim w=3.37e-6 l=3.37e-6 mm_ok=1", "appears twice"),
+    ("XCD[0] ", "XCD[0] VSS TOP cap_cmim w=5.35e-6 l=5.35e-6 mm_ok=1", "connected otherwise"),
+    ("XCD[1] ", "XCD[0] VSS VSS cap_cmim w=5.35e-6 l=5.35e-6 mm_ok=1", "appears twice"),
     ("XCD[0] ", "XCD[0] VSS", "unparsed line"),
     ("XCD[0] ", "R1 VSS TOP 1k", "unparsed line"),
-    ("XCD[0] ", "XCD[0] VSS VSS cap_cmim w=3.37e-6 l=3.37e-6 mm_ok", "unparsed parameter"),
+    ("XCD[0] ", "XCD[0] VSS VSS cap_cmim w=5.35e-6 l=5.35e-6 mm_ok", "unparsed parameter"),
     (".ends", None, "no .ends"),
 ])
 def test_bad_connection_is_caught(start, new, expected):
@@ -275,7 +275,7 @@ def test_bad_connection_is_caught(start, new, expected):
 
 
 def test_extra_dummy_is_caught():
-    text = reference_netlist().replace(".ends", "XCD[52] VSS VSS cap_cmim w=3.37e-6 l=3.37e-6 mm_ok=1\n.ends")
+    text = reference_netlist().replace(".ends", "XCD[52] VSS VSS cap_cmim w=5.35e-6 l=5.35e-6 mm_ok=1\n.ends")
     problems = netlist_problems(text)
     assert any("53 dummies" in problem for problem in problems), problems
     assert any("181 cap_cmim units" in problem for problem in problems), problems

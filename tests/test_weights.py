@@ -208,7 +208,7 @@ def simulate(tmp_path, netlist):
 def test_ideal_array_in_ngspice(tmp_path):
     found = simulate(tmp_path, cap_array_ideal.write(tmp_path / "ideal.spice"))
     hand = AREA_FF_PER_UM2 * UNIT_W * UNIT_L + PERIMETER_FF_PER_UM * 2 * (UNIT_W + UNIT_L)
-    assert hand == pytest.approx(17.575, abs=0.001)
+    assert hand == pytest.approx(43.790, abs=0.001)
     assert found["unit_ff"] == pytest.approx(hand, rel=0.005)
     assert found["error_lsb"] < 0.001
     assert found["top_ff"] == pytest.approx(2 * CODED_UNITS * hand, rel=0.005)

@@ -2,7 +2,7 @@ v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=capacitor
 format="@spiceprefix@name @pinlist cap_cmim w=@w l=@l mm_ok=1"
-template="name=C1 w=3.37e-6 l=3.37e-6 spiceprefix=X"
+template="name=C1 w=5.35e-6 l=5.35e-6 spiceprefix=X"
 drc="mim_drc @name @symname cap_cmim @w @l"
 }
 V {}
