@@ -16,7 +16,9 @@ NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LEFS := build/lef/cap_array.lef
 SOURCES := $(wildcard alfscpaprims/*.py alfscpaprims/*/*.py)
 
-.PHONY: all layout signoff test pytest check-layout venv clean
+CORNERS := tt ss_hot ff_cold sf fs
+
+.PHONY: all layout signoff test pytest check-layout characterize venv clean
 
 all: layout signoff
 
@@ -52,6 +54,15 @@ build/lef/%.lef: build/gds/%.gds $(SOURCES) | $(VENV)/.installed
 
 check-layout: build/gds/cap_array.gds
 	$(PYTHON) -m alfscpaprims.checks --require-array build/gds/cap_array.gds
+
+# characterisation outside CI: the slice bench on the extracted slice at every corner
+characterize: layout
+	@mkdir -p build/characterize
+	for corner in $(CORNERS); do \
+		signoff sim signoff/scpa6.toml slice --corner $$corner --out build/characterize/slice_$$corner \
+			> build/characterize/slice_$$corner.txt || exit 1; \
+	done
+	grep -h "^slice " build/characterize/slice_*.txt
 
 signoff: layout
 	signoff run signoff/scpa6.toml

@@ -14,7 +14,7 @@ SLICES = 2 * (UNITS + 1)              # both halves with their probes
 # slice devices at tt, 1.2 V, L = 0.13 um
 RON_N = 733.0                         # Ohm um, sg13_lv_nmos
 RON_P = 1980.0                        # Ohm um, sg13_lv_pmos
-Q_SWITCH = 2.0e-15                    # F per um of gate per volt of swing
+Q_SWITCH = 2.56e-15                   # F per um of toggled gate per volt, slice bench at tt
 
 TREE_FACTOR = 1.0                     # LO trees and tuners over the slices' LO-input width
 TARGET_DBM = 13.0                     # stretch row pout
@@ -307,7 +307,9 @@ def search(load_ohms, inv_n_widths, ratios, target_dbm=TARGET_DBM, base=None):
     """The design point with the highest full-code efficiency whose full-code P_out reaches target_dbm.
 
     If no point reaches it, the point with the highest full-code P_out, and the choice says so.
-    The P/N ratio sets the inverter's Wp, and everything else comes from base. Equal
+    The P/N ratio sets the inverter's Wp. The NAND scales with the inverter's total width,
+    keeping base's proportion, because its drive edge is what limits the switch at ss_hot.
+    Everything else comes from base. Equal
     figures fall to the smaller switch, then the larger R_L, so that the order of the
     lists never matters.
     """
@@ -321,7 +323,9 @@ def search(load_ohms, inv_n_widths, ratios, target_dbm=TARGET_DBM, base=None):
     for load_ohm in load_ohms:
         for inv_n_w in inv_n_widths:
             for ratio in ratios:
-                point = replace(base, load_ohm=load_ohm, inv_n_w=inv_n_w, inv_p_w=ratio * inv_n_w)
+                scale = inv_n_w * (1 + ratio) / (base.inv_n_w + base.inv_p_w)
+                point = replace(base, load_ohm=load_ohm, inv_n_w=inv_n_w, inv_p_w=ratio * inv_n_w,
+                                nand_n_w=scale * base.nand_n_w, nand_p_w=scale * base.nand_p_w)
                 found.append((point, evaluate(point, UNITS)))
 
     def tie_break(point):

@@ -29,7 +29,10 @@ Findings of the plan review
        included, so a fan-out near 2 and a taper from the tuner). The tuner range comes from
        the simulated spread of the extracted path, with the P/N ratios chosen first to keep
        that spread small.
-     - Not built yet (slice and duty benches).
+     - The slice bench prints the slowest edge in the slice at each corner (``make
+       characterize``, doc/characterisation.rst). On the extracted slice with wire R and C
+       it is 68.9 ps at ss_hot. The first NAND2 (2.5 um NMOS, 3.0 um PMOS) read 142.6 ps at
+       ss_hot on the schematic and was doubled. LO tree and duty bench: not built yet.
    * - 2
      - A dropped MSB unit passes the combined AM-AM sweep. With 31 units in half A's MSB, the
        step at 31 to 32 reads DNL -0.495 LSB and INL 0.25 LSB, because one unit of one half is
@@ -87,7 +90,9 @@ Findings of the plan review
        settling is cut with steady-state initial conditions and ordered codes, and the code-32
        efficiency comes from the full-code transient. Measured times replace estimates as each
        bench lands.
-     - doc/budget.rst, with .ci/run timed on two cores for this part. Transient benches: not
+     - doc/budget.rst, with .ci/run timed on two cores for each part that lands, and the
+       time-step check on an extracted row of 16 slices with their units and a scaled
+       resonator (doc/budget.rst, Simulation step). Transient benches of the block: not
        built yet.
    * - 8
      - The loss budget left out the series loss. At R_L = 10 Ohm with R_ind = 3 Ohm and
@@ -97,7 +102,12 @@ Findings of the plan review
      - alfscpaprims.sizing computes P_out from the series current and the input power from
        C_in and the measured gate drive, and the design point is chosen from it. The stretch
        rows keep their limits and are reported with the best figure reached.
-     - Not built yet (sizing test against an ideal-switch ngspice run).
+     - alfscpaprims.sizing, held by tests/test_sizing.py to an ideal-switch ngspice bench
+       (benches/ideal_array.sp) within 2% in P_out, C_in, PAE and R_sw at codes 63, 32 and
+       16. The bench showed that R_sw depends on the code, because disabled units sit on
+       their pull-down, and the model follows it. The design point (R_L = 4 Ohm) and its
+       figures are in doc/sizing.rst. Transistor-level check on the extracted block: not
+       built yet.
    * - 9
      - Monte Carlo that varies no capacitor. The kit's cap_cmim applies its 1%/root(area)
        mismatch only with mm_ok=1, Magic's netlist drops the parameter, and the kit's xschem

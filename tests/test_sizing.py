@@ -148,7 +148,7 @@ def test_defaults_follow_the_design_table():
     assert (point.inv_n_w, point.inv_p_w, point.nand_n_w, point.nand_p_w) == (
         design.INV_N_W, design.INV_P_W, design.NAND_N_W, design.NAND_P_W)
     assert sizing.UNITS == 2 ** design.BITS - 1 == N
-    assert (point.ron_n, point.ron_p, point.q_switch) == (733.0, 1980.0, 2.0e-15)
+    assert (point.ron_n, point.ron_p, point.q_switch) == (733.0, 1980.0, 2.56e-15)
 
 
 # garbled inputs
@@ -263,6 +263,15 @@ def test_search_target_bound(step, reached):
     pout_dbm = full_code(4.0, 5.0).pout_dbm
     choice = sizing.search([4.0], [5.0], [2.4], target_dbm=pout_dbm + step, base=BASE)
     assert choice.reached == reached
+
+
+@pytest.mark.parametrize("widths", [[3.0, 6.0], [6.0, 3.0]])
+def test_search_scales_the_nand_with_the_inverter(widths):
+    for width in widths:
+        choice = sizing.search([4.0], [width], [2.4], target_dbm=0.0, base=BASE)
+        scale = width * 3.4 / (BASE.inv_n_w + BASE.inv_p_w)
+        assert choice.point.nand_n_w == pytest.approx(scale * BASE.nand_n_w)
+        assert choice.point.nand_p_w == pytest.approx(scale * BASE.nand_p_w)
 
 
 def test_search_reports_code_32_of_its_choice():

@@ -1,0 +1,161 @@
+Sizing of SCPA6
+===============
+
+The array is sized from the thesis equations for one array driven by two waveforms ("A High
+Efficiency Switched-Capacitor Power Amplifier with Real-Time Calibration for Harmonic
+Suppression", section 2.4), with the series losses and the gate drive added. Everything below
+lives in ``alfscpaprims.sizing``, and ``python -m alfscpaprims.sizing`` prints the tables of
+this page. The chosen numbers are in ``alfscpaprims.scpa6.design``.
+
+Design point
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Quantity
+     - Value
+   * - load seen by the array, R_L
+     - 4 Ohm
+   * - loaded Q of the resonator, wL / R_L
+     - 3
+   * - inductor Q (stated)
+     - 10 at 2.4 GHz, so R_ind = 1.2 Ohm
+   * - C_array (126 units on TOP)
+     - 5.526 pF
+   * - L
+     - 0.796 nH
+   * - unit capacitor
+     - cap_cmim 5.35 x 5.35 um, 43.79 fF from the model card, 44.83 fF extracted
+   * - unit cell pitch
+     - 7.6 x 8.6 um
+   * - slice inverter
+     - NMOS 5 um (2 fingers), PMOS 12 um (4 fingers), L = 0.13 um
+   * - slice NAND2
+     - NMOS 5 um and PMOS 6 um per device (2 fingers each), L = 0.13 um
+
+We kept the loaded Q at 3 because the resonator's rejection of the third harmonic falls with
+it, and the hd3 row is binding. The inductor Q is the stated 10, a realistic value for an
+on-chip inductor at 2.4 GHz. With the loaded Q fixed, the full-code efficiency hardly depends
+on R_L once the switch scales with 1/R_L, but P_out grows as 1/R_L, so R_L was lowered from the
+starting point's 10 Ohm until the model gave the 13 dBm of the pout stretch row with some
+margin. The unit capacitor follows from C_array = 1 / (w Q_L R_L), and the array was redrawn
+at the larger unit and pitch.
+
+The switch width was chosen by the search in ``alfscpaprims.sizing`` over R_L of 4 to 10 Ohm,
+NMOS widths of 3 to 8 um and P/N ratios of 2 to 2.7, with the NAND scaled with the inverter.
+The optimum is flat: the best point (5 um NMOS, P/N 2) gives 24.9% against 24.2% for the
+chosen 5/12 um, which keeps 0.25 dB more output power.
+
+The NAND2 was first drawn with 2.5 um NMOS and 3.0 um PMOS. The slice bench on the schematic
+then read a 142.6 ps edge on the NAND output at ss_hot, above the 100 ps of the LO-path rule.
+Doubling the NAND brought it to 68.9 ps on the extracted slice (wire R and C), at the cost of
+17.1 fF of LO input per slice instead of about 11 fF.
+
+Figures of the model
+--------------------
+
+From ``python -m alfscpaprims.sizing`` at the design point, tt, with R_on of 733 Ohm um
+(NMOS) and 1980 Ohm um (PMOS) and a switching charge of 2.56 fF per um of toggled gate per
+volt (the slice bench at tt, see doc/characterisation.rst). "Array eff" counts the series
+losses and the C_in loss only, "eff" adds the gate drive of the slices and, as an estimate,
+of the LO trees and tuners (as much gate width again as the slices' LO inputs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Ideal P_out, dBm
+     - Ideal PAE
+     - C_in, pF
+     - R_sw, Ohm
+     - P_out, dBm
+     - Array eff
+     - Gate drive, mW
+     - Eff
+   * - 63
+     - 17.38
+     - 85.1%
+     - 2.763
+     - 1.237
+     - 13.25
+     - 48.5%
+     - 43.9
+     - 24.2%
+   * - 32
+     - 11.50
+     - 66.1%
+     - 2.094
+     - 1.201
+     - 7.41
+     - 34.3%
+     - 34.5
+     - 10.9%
+   * - 16
+     - 5.48
+     - 45.5%
+     - 1.225
+     - 1.182
+     - 1.42
+     - 21.5%
+     - 29.7
+     - 3.8%
+
+R_sw depends on the code because a disabled unit still sits on its pull-down, so R_sw =
+(n (R_n + R_p) + (2N - 2n) R_n) / (2N)^2.
+
+Check against ngspice
+---------------------
+
+``benches/ideal_array.sp`` drives three lumped capacitors (n units on LO_A, n units on LO_B 60
+degrees later, the rest on VSS) through ideal switches into the series resonator, and takes
+the fundamental at R_L and the supply charge over whole cycles in steady state. The test
+``tests/test_sizing.py`` runs it at codes 63, 32 and 16 and holds P_out, C_in, PAE and R_sw to
+the module within 2%. The run of the test gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Ideal P_out, mW (bench / model)
+     - C_in, pF
+     - Ideal PAE
+     - P_out with switches, mW
+     - R_sw, Ohm
+   * - 63
+     - 54.70 / 54.71
+     - 2.766 / 2.763
+     - 85.11% / 85.14%
+     - 21.14 / 21.13
+     - 1.235 / 1.237
+   * - 32
+     - 14.11 / 14.12
+     - 2.095 / 2.094
+     - 66.08% / 66.11%
+     - 5.512 / 5.513
+     - 1.2006 / 1.2006
+   * - 16
+     - 3.528 / 3.529
+     - 1.225 / 1.225
+     - 45.44% / 45.46%
+     - 1.386 / 1.386
+     - 1.183 / 1.182
+
+The same test reruns the bench with its time step halved, and no figure moved by more than
+0.07%.
+
+Stretch rows
+------------
+
+The model reaches the pout row at tt (13.25 dBm against 13 dBm) but neither efficiency row
+(24.2% against 45% at full code, 10.9% against 25% at code 32). Even with no gate drive at all
+the array gives only 48.5% at full code, because the inductor alone takes R_ind / (R_L + R_ind
++ R_sw) = 19% of the series power and the C_in loss another 15%. The gate drive of 128 slices
+at 2.56 fF/um and their trees then costs about as much as the output power. A larger inductor
+Q or a larger loaded Q would help the efficiency rows, but the first is a stated value and the
+second trades against the area and the LO load. These rows stay as they are and are reported
+with the figures of the transistor-level block when it is simulated.
+
+The figures above are the model's. The pending row brief:study:sizing stays open until the
+extracted scpa6 recomputes P_out and the efficiency at transistor level.

@@ -17,9 +17,9 @@ core, with both plates on VSS, and a p+ guard ring on VSS surrounds the whole ar
 
 | Quantity | Value |
 |---|---|
-| unit capacitor | cap_cmim, 3.37 x 3.37 um, 17.575 fF from the kit's model card |
-| capacitance on TOP | 126 units, 2.214 pF nominal |
-| unit cell pitch | 6.0 x 6.6 um |
+| unit capacitor | cap_cmim, 5.35 x 5.35 um, 43.79 fF from the kit's model card |
+| capacitance on TOP | 126 units, 5.518 pF nominal |
+| unit cell pitch | 7.6 x 8.6 um |
 | positions | 16 x 8 core, 18 x 10 with the dummy ring |
 
 Each unit's TopMetal1 plate runs up into its row's TopMetal1 rail, and every rail is joined
@@ -41,21 +41,60 @@ belong to the VSS ring, so their top plates add nothing to TOP.
 ### Figures
 
 The whole run `signoff run signoff/scpa6.toml` measures the worst bit weight error on the
-extracted array at 0.019 to 0.022 LSB of one half over the five corners (limit 0.1, worst at
+extracted array at 0.010 to 0.013 LSB of one half over the five corners (limit 0.1, worst at
 ff_cold). `signoff sim signoff/scpa6.toml weights --corner tt` gives the extracted unit
-capacitance to TOP as 18.29 fF, of which about 0.7 fF is the wiring of the plate, rail and
-landing. The array covers 7647 um2 with its guard ring (lvs figure cap_array.area_um2).
+capacitance to TOP as 44.83 fF, of which about 1.0 fF is the wiring of the plate, rail and
+landing. The array covers 12493 um2 with its guard ring (lvs figure cap_array.area_um2).
 doc/budget.rst gives the run times.
+
+## The switch slice
+
+Each unit capacitor is driven by its own switch slice (cell `switch_slice`), the PA unit of
+the thesis: a NAND2 gates the LO with the unit's enable, and an inverter drives the bottom
+plate between VSS and VDD. A disabled slice holds its bottom plate at VSS. The slice is 6.43 x
+8.5 um, so it fits under one unit of cap_array, where the assembly will place it.
+
+| Device | Size |
+|---|---|
+| inverter NMOS | 5 um (2 fingers of 2.5 um), L = 0.13 um |
+| inverter PMOS | 12 um (4 fingers of 3 um) |
+| NAND2 NMOS, LO and EN in series | 5 um each (2 fingers) |
+| NAND2 PMOS, LO and EN in parallel | 6 um each (2 fingers) |
+
+| Port | Description |
+|---|---|
+| LO | LO input, Metal1 at the left edge |
+| EN | unit enable, Metal1 at the left edge |
+| OUT | bottom-plate drive, Metal2 |
+| VDD, VSS | supply rails, Metal1 at the top and bottom edges, with the well and substrate ties |
+
+`make characterize` runs the slice bench on the extracted slice at every corner. At tt the
+pull-down and pull-up read 150 and 178 Ohm and the bottom-plate edges 41 and 42 ps; at ss_hot
+the slowest edge in the slice is 68.9 ps, inside the 100 ps that the LO path allows.
+doc/characterisation.rst has every corner. The slice is extracted with wire resistance
+(parasitics = "rc").
+
+The design point (R_L = 4 Ohm, loaded Q 3, inductor Q 10, C_array 5.53 pF) comes from
+`alfscpaprims.sizing`, which holds the thesis equations and the loss model and is checked
+against an ideal-switch ngspice bench. doc/sizing.rst gives the choice and its figures.
+
+The cell `mos_sampler` holds one of each kind of drawn MOS (one finger at the smallest
+contacted width, four fingers, and two wide long fingers, NMOS and PMOS), each with its own
+pins, so that sign-off checks the device generator on its own in DRC and LVS. Its schematic
+is tests/cases/mos_sampler.spice.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
 | alfscpaprims/tech.py | layer numbers and the kit's rule values the primitives use |
-| alfscpaprims/devices.py | cap_cmim unit, via arrays and via stacks |
+| alfscpaprims/devices.py | multi-finger MOS, substrate and well ties, cap_cmim unit, via arrays and via stacks |
 | alfscpaprims/guard_ring.py | closed p+ substrate ring |
 | alfscpaprims/centroid.py | the common-centroid unit map |
 | alfscpaprims/capacitor_array.py | the cell cap_array |
+| alfscpaprims/switch_slice.py | the cell switch_slice |
+| alfscpaprims/sampler.py | the cell mos_sampler |
+| alfscpaprims/sizing.py | the thesis equations and the loss model |
 | alfscpaprims/lef.py | LEF abstracts from the drawn layout |
 | alfscpaprims/checks.py | the project's own layout rule check (dummy ring, guard ring) |
 | alfscpaprims/measure/ | post-processing of bench output |
@@ -63,7 +102,7 @@ doc/budget.rst gives the run times.
 | xschem/ | schematics and symbols |
 | benches/ | ngspice benches |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
-| doc/ | design review findings, run times |
+| doc/ | sizing, characterisation, design review findings, run times |
 
 ## Building and signing off
 
@@ -85,7 +124,8 @@ Run the tests and then the sign-off:
 
     make test
 
-`make layout` builds without signing off, and `make check-layout` runs the project's own
-layout rule check on every built GDS. Layouts, netlists and sign-off results go to build/.
-The weights figure comes from the netlist that signoff extracts with Magic; the project has
-no second extraction yet.
+`make layout` builds without signing off, `make check-layout` runs the project's own
+layout rule check on the array, and `make characterize` runs the characterisation benches
+outside CI. Layouts, netlists and sign-off results go to build/.
+Every figure here comes from the netlist that signoff extracts with Magic; the project has no
+second extraction yet.
