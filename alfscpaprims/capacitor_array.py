@@ -240,11 +240,7 @@ def draw_cap_array(layout, name="cap_array", geometry=None, sites=None):
 
 
 def build(path, name="cap_array"):
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    cell = draw_cap_array(layout, name)
-    layout.write(str(path))
-    return cell
+    return tech.write_cell(path, draw_cap_array, name)
 
 
 if __name__ == "__main__":

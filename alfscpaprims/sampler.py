@@ -1,7 +1,5 @@
 """A row of drawn MOS devices of several sizes, each with its own pins, for DRC and LVS."""
 
-import klayout.db as db
-
 from . import tech
 from .devices import Mos, box, draw_mos, pin, tap, via_count
 from .guard_ring import substrate_ring
@@ -108,10 +106,7 @@ def draw_sampler(layout, name="mos_sampler", sizes=SIZES):
 
 
 def build(path, name="mos_sampler"):
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    draw_sampler(layout, name)
-    layout.write(str(path))
+    return tech.write_cell(path, draw_sampler, name)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,6 @@ and the inverter to that bar. The inverter's drains are joined on Metal2, where 
 
 from dataclasses import dataclass
 
-import klayout.db as db
 
 from . import tech
 from .devices import Mos, box, contact_column, draw_mos, pin, tap
@@ -222,10 +221,7 @@ def draw_switch_slice(layout, name="switch_slice", geometry=None):
 
 
 def build(path, name="switch_slice"):
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    draw_switch_slice(layout, name)
-    layout.write(str(path))
+    return tech.write_cell(path, draw_switch_slice, name)
 
 
 if __name__ == "__main__":

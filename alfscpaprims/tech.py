@@ -158,6 +158,15 @@ def flat_region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(index))
 
 
+def write_cell(path, draw, name):
+    """Draw one cell into a new layout and write the layout as GDS; returns the cell."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    cell = draw(layout, name)
+    layout.write(str(path))
+    return cell
+
+
 def layer(layout, name):
     number, datatype = LAYERS[name]
     return layout.layer(number, datatype)

@@ -64,6 +64,18 @@ def logical_lines(text):
     return lines
 
 
+def parse_parameters(name, tokens, problems):
+    """key=value words of a device line; each other word adds a problem."""
+    parameters = {}
+    for token in tokens:
+        key, equals, value = token.partition("=")
+        if not equals or not key or not value:
+            problems.append(f"{name}: unparsed parameter {token}")
+            continue
+        parameters[key.lower()] = value
+    return parameters
+
+
 def netlist_problems(text, cell="cap_array"):
     """Ways the netlist differs from the SCPA6 cap_array, an empty list when it matches."""
     problems = []
@@ -99,13 +111,7 @@ def netlist_problems(text, cell="cap_array"):
         if name in names:
             problems.append(f"{name} appears twice")
         names.add(name)
-        parameters = {}
-        for token in tokens[4:]:
-            key, equals, value = token.partition("=")
-            if not equals or not key or not value:
-                problems.append(f"{name}: unparsed parameter {token}")
-                continue
-            parameters[key.lower()] = value
+        parameters = parse_parameters(name, tokens[4:], problems)
         if set(parameters) != {"w", "l", "mm_ok"}:
             problems.append(f"{name}: parameters {sorted(parameters)}, expected l mm_ok w")
         if "mm_ok" not in parameters:

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from alfscpaprims.scpa6 import design
-from tests.test_schematic import ROOT, logical_lines, run_script, spice_number
+from tests.test_schematic import ROOT, logical_lines, parse_parameters, run_script, spice_number
 
 DECK = ROOT / "benches" / "slice.sp"
 PORTS = ["LO", "EN", "OUT", "VDD", "VSS"]
@@ -81,13 +81,7 @@ def slice_problems(text):
         if name.lower() in names:
             problems.append(f"{name} appears twice")
         names.add(name.lower())
-        parameters = {}
-        for token in tokens[6:]:
-            key, equals, value = token.partition("=")
-            if not equals or not key or not value:
-                problems.append(f"{name}: unparsed parameter {token}")
-                continue
-            parameters[key.lower()] = value
+        parameters = parse_parameters(name, tokens[6:], problems)
         if set(parameters) != PARAMETERS:
             problems.append(f"{name}: parameters {sorted(parameters)}, expected {sorted(PARAMETERS)}")
         try:
