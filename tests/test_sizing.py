@@ -21,7 +21,7 @@ TOLERANCE = 0.02
 
 
 def hand_point(**changes):
-    """The plan's first point: R_L = 10 Ohm, Q_L = 3, inductor Q 10."""
+    """The starting point of "SCPA6 and its layout primitives" (Sizing): R_L = 10 Ohm, Q_L = 3, inductor Q 10."""
     return replace(sizing.DesignPoint(), load_ohm=10.0, loaded_q=3.0, inductor_q=10.0, **changes)
 
 
