@@ -44,3 +44,228 @@ Capacitor array
 One run of the weights bench (one AC point on the extracted array) takes 0.03 s in ngspice
 and 0.10 s with the post-script; ``signoff sim signoff/scpa6.toml weights --corner tt`` takes
 2.7 s with its extraction. The transient benches of the later parts will dominate the budget.
+
+Simulation step
+---------------
+
+The maximum time step of the transient benches was chosen on one row of the array,
+``benches/studies/row_timestep.sp``. It holds 16 switch slices as Magic extracts them with
+wire resistance and capacitance, eight on LO_A and eight on LO_B, each driving its own
+cap_cmim unit onto TOP. The load is the design point's resonator scaled from 126 units to 16
+(R_L 31.5 Ohm, L 6.28 nH, R_ind 9.46 Ohm). The LO sources are ideal 2.4 GHz pulses with
+100 ps ramps, LO_B 60 degrees behind LO_A, and every slice is enabled. Eight cycles let the
+resonator settle and the next eight are measured. The fundamental and HD3 are taken at R_L
+by an exact Fourier integral over the eight cycles. Duty cycle and the A-B phase (pulse
+centres, less 60 degrees) are taken at the OUT of one slice of each half, and the 10-90%
+edges of one OUT between its own levels a sixth of a period before and after the edge.
+
+``python benches/studies/row_timestep.py FOLDER`` ran the deck at tt at each step with one
+thread, every step twice, and kept the lower CPU time of the transient. "None" leaves the step
+to ngspice's own control (the deck then sets ``nostepsizelimit``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - Fundamental, mV
+     - HD3, dBc
+     - Duty A, %
+     - Duty B, %
+     - Phase, deg
+     - Rise, ps
+     - Fall, ps
+     - CPU, s per ns
+   * - 20 ps
+     - 368.59
+     - -34.11
+     - 51.106
+     - 52.096
+     - 14.50
+     - 36.5
+     - 35.9
+     - 1.35
+   * - 10 ps
+     - 370.40
+     - -33.90
+     - 51.035
+     - 52.060
+     - 14.04
+     - 33.8
+     - 32.3
+     - 1.56
+   * - 5 ps
+     - 371.02
+     - -33.81
+     - 51.051
+     - 52.065
+     - 13.65
+     - 32.6
+     - 30.6
+     - 2.60
+   * - 2.5 ps
+     - 371.22
+     - -33.78
+     - 51.043
+     - 52.058
+     - 13.60
+     - 32.2
+     - 30.1
+     - 4.55
+   * - 1.25 ps
+     - 371.28
+     - -33.77
+     - 51.044
+     - 52.061
+     - 13.57
+     - 32.0
+     - 30.0
+     - 8.34
+   * - 0.625 ps
+     - 371.29
+     - -33.77
+     - 51.044
+     - 52.061
+     - 13.57
+     - 32.0
+     - 30.0
+     - 14.5
+   * - none
+     - 367.27
+     - -33.61
+     - 51.045
+     - 52.231
+     - 15.05
+     - 35.0
+     - 36.3
+     - 1.33
+
+A step passes when halving it moves no figure by more than a tenth of its margin to the limit
+that it feeds: 0.29 mV of fundamental (a tenth of 0.5 LSB), 0.38 dB of HD3, 0.05 points of
+duty, 0.1 degree of phase, and a tenth of the margin to 100 ps for the edges. The table gives
+each move as a fraction of its allowed move. The row "none" is compared with the 0.625 ps run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Fundamental
+     - HD3
+     - Duty A
+     - Duty B
+     - Phase
+     - Rise
+     - Fall
+     - Result
+   * - 20 ps
+     - 6.13
+     - 0.54
+     - 1.44
+     - 0.72
+     - 4.62
+     - 0.40
+     - 0.52
+     - fails
+   * - 10 ps
+     - 2.11
+     - 0.24
+     - 0.33
+     - 0.08
+     - 3.84
+     - 0.17
+     - 0.24
+     - fails
+   * - 5 ps
+     - 0.67
+     - 0.08
+     - 0.16
+     - 0.12
+     - 0.57
+     - 0.06
+     - 0.07
+     - passes
+   * - 2.5 ps
+     - 0.20
+     - 0.02
+     - 0.01
+     - 0.06
+     - 0.27
+     - 0.02
+     - 0.02
+     - passes
+   * - 1.25 ps
+     - 0.05
+     - 0.01
+     - 0.00
+     - 0.00
+     - 0.04
+     - 0.00
+     - 0.00
+     - passes
+   * - none
+     - 13.6
+     - 0.41
+     - 0.02
+     - 3.40
+     - 14.9
+     - 0.43
+     - 0.90
+     - fails
+
+The benches use a maximum step of 5 ps, the largest that passes. ngspice's own control does
+not pass, because its steps reach 28 ps between the source corners.
+
+A 10-90% fall taken between the rails reads about 100 ps at every step. The unit's share of
+the series current flows through its switch, so the high level of a loaded OUT droops to
+about 1.07 V, just under the 90% level of 1.08 V, and that figure times the droop and not the
+edge. The script still prints it (fall_rails_ps), but the check uses the edges between the
+waveform's own levels.
+
+At 5 ps the row takes 2.6 s of CPU per ns. The row holds 224 extracted MOS instances (14 per
+slice, one per finger) and the 128 slices of the block hold 1792. Counting the LO trees and
+tuners, which are not drawn yet, as half as many again makes the block about 12 times the
+row, so about 31 s per ns at 5 ps if the cost stays linear in the device count (loading the
+devices took 79% of the transient time). This is a projection, not a run. A 25 ns AM-AM
+transient would take about 13 minutes of CPU, several times the 2.1 s per ns that the first
+budget assumed for 768 transistors with no wiring.
+
+The same deck at every corner (``row_timestep.py FOLDER --corner CORNER``, 5 ps) shows that the
+load current moves the edges of the two halves apart. With ideal LO sources and identical
+slices the OUTs of half A and half B read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A-B phase error, deg
+     - Duty A, %
+     - Duty B, %
+     - HD3 at R_L, dBc
+   * - tt
+     - 13.65
+     - 51.05
+     - 52.06
+     - -33.81
+   * - ss_hot
+     - 24.12
+     - 51.01
+     - 53.26
+     - -31.18
+   * - ff_cold
+     - 7.21
+     - 50.68
+     - 51.06
+     - -38.72
+   * - sf
+     - 13.69
+     - 50.03
+     - 51.51
+     - -33.72
+   * - fs
+     - 13.84
+     - 52.00
+     - 52.54
+     - -33.83
+
+With the resonator replaced by a 0.6 V source on TOP (a one-off edit of the deck at tt and
+2.5 ps, not kept), both halves read 51.70% and the phase error is zero, so the skew comes from the series current, which has opposite signs at the
+edges of the two halves. doc/design_review.rst (case 3.1) takes it up.

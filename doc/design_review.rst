@@ -152,3 +152,33 @@ Cases from the second reading of the plan
        reviewer first.
      - Not built yet (tuners and the hd3 bench). The case is written into the pending rows of
        spec:hd3 and of both tuner cells.
+
+Cases found while sizing the switch slice
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 3.1
+     - The load current skews half A against half B. In a row of 16 extracted slices with
+       their units and the scaled resonator, driven by ideal LO sources exactly 60 degrees
+       apart, the OUTs of the two halves are 13.7 degrees further apart than 60 at tt and
+       24.1 degrees at ss_hot, and HD3 at R_L is already -33.8 dBc at tt and -31.2 dBc at
+       ss_hot before any tree, tuner or mismatch error. With TOP held at a DC source the skew
+       is zero. The series current has opposite signs at the rising edges of the two halves,
+       so it speeds one and slows the other. The probes carry no series current, so neither
+       the duty bench, nor the tuning, nor the phase row sees this skew.
+     - high
+     - Not decided yet. Candidates are a wider switch (shorter edges, at the cost of gate
+       drive), a fixed extra delay on one tree, or tuning against the phase at the load. Any
+       of them changes the architecture and goes to a design reviewer with the tuner and
+       assembly work.
+     - benches/studies/row_timestep.sp at every corner (doc/budget.rst, Simulation step).
+       The hd3 bench at the load on the whole block: not built yet. The case is written into
+       the pending row of spec:hd3.

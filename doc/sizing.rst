@@ -157,5 +157,11 @@ Q or a larger loaded Q would help the efficiency rows, but the first is a stated
 second trades against the area and the LO load. These rows stay as they are and are reported
 with the figures of the transistor-level block when it is simulated.
 
+A first transistor-level look comes from the row study of doc/budget.rst (16 extracted
+slices into their share of the resonator, tt, 5 ps). Its fundamental of 371.0 mV at the
+row's 31.5 Ohm is 2.18 mW, or 12.4 dBm for 126 units, 0.9 dB under the model. About 0.7 dB of
+that is the skew of design review case 3.1: the two halves sit 73.7 degrees apart instead of
+60, and cos(36.8) / cos(30) is 0.92. The rest is the finite edges and the extracted wiring.
+
 The figures above are the model's. The pending row brief:study:sizing stays open until the
 extracted scpa6 recomputes P_out and the efficiency at transistor level.
