@@ -10,6 +10,7 @@ from alfscpaprims.scpa6 import design
 
 UNITS = 2 ** design.BITS - 1          # N, units of one half
 SLICES = 2 * (UNITS + 1)              # both halves with their probes
+PROBES = 2
 
 # slice devices at tt, 1.2 V, L = 0.13 um
 RON_N = 733.0                         # Ohm um, sg13_lv_nmos
@@ -152,14 +153,14 @@ def switched_width(code, inv_n_w, inv_p_w, nand_n_w, nand_p_w, tree_factor=TREE_
     """Gate width in um that the LO switches every cycle.
 
     Each active slice switches its inverter and the NAND's two LO-input devices, and an
-    idle slice (the probes among them) only the latter. The trees and tuners are
-    tree_factor times the LO-input width of all slices.
+    idle slice only the latter. The two probes are always enabled, so they are active at
+    every code. The trees and tuners are tree_factor times the LO-input width of all slices.
     """
     code = _code(code)
     inverter = _positive("inverter Wn", inv_n_w) + _positive("inverter Wp", inv_p_w)
     lo_input = _positive("NAND Wn", nand_n_w) + _positive("NAND Wp", nand_p_w)
     tree_factor = _not_negative("tree factor", tree_factor)
-    active = 2 * code
+    active = 2 * code + PROBES
     idle = SLICES - active
     return active * (inverter + lo_input) + idle * lo_input + tree_factor * SLICES * lo_input
 
@@ -225,6 +226,7 @@ class Figures:
     series_power: float
     cin_power: float
     gate_power: float
+    probe_power: float
 
     @property
     def array_power(self):
@@ -233,7 +235,7 @@ class Figures:
 
     @property
     def input_power(self):
-        return self.array_power + self.gate_power
+        return self.array_power + self.gate_power + self.probe_power
 
     @property
     def array_efficiency(self):
@@ -269,6 +271,7 @@ def evaluate(point, code):
         series_power=series_power(code, point.load_ohm, point.r_ind, r_sw, point.vdd),
         cin_power=c_in * point.vdd ** 2 * point.frequency,
         gate_power=gate_power(width, point.q_switch, point.vdd, point.frequency),
+        probe_power=PROBES * c_array / (2 * UNITS) * point.vdd ** 2 * point.frequency,
     )
 
 

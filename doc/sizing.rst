@@ -45,7 +45,7 @@ at the larger unit and pitch.
 
 The switch width was chosen by the search in ``alfscpaprims.sizing`` over R_L of 4 to 10 Ohm,
 NMOS widths of 3 to 8 um and P/N ratios of 2 to 2.7, with the NAND scaled with the inverter.
-The optimum is flat: the best point (5 um NMOS, P/N 2) gives 24.9% against 24.2% for the
+The optimum is flat: the best point (5 um NMOS, P/N 2) gives 24.7% against 24.0% for the
 chosen 5/12 um, which keeps 0.25 dB more output power.
 
 The NAND2 was first drawn with 2.5 um NMOS and 3.0 um PMOS. The slice bench on the schematic
@@ -59,8 +59,9 @@ Figures of the model
 From ``python -m alfscpaprims.sizing`` at the design point, tt, with R_on of 733 Ohm um
 (NMOS) and 1980 Ohm um (PMOS) and a switching charge of 2.56 fF per um of toggled gate per
 volt (the slice bench at tt, see doc/characterisation.rst). "Array eff" counts the series
-losses and the C_in loss only, "eff" adds the gate drive of the slices and, as an estimate,
-of the LO trees and tuners (as much gate width again as the slices' LO inputs).
+losses and the C_in loss only. "Eff" adds the gate drive of the slices and, as an estimate,
+of the LO trees and tuners (as much gate width again as the slices' LO inputs), and the two
+always-enabled probes, which switch their own units onto VSS (0.25 mW).
 
 .. list-table::
    :header-rows: 1
@@ -81,8 +82,8 @@ of the LO trees and tuners (as much gate width again as the slices' LO inputs).
      - 1.237
      - 13.25
      - 48.5%
-     - 43.9
-     - 24.2%
+     - 44.2
+     - 24.0%
    * - 32
      - 11.50
      - 66.1%
@@ -90,8 +91,8 @@ of the LO trees and tuners (as much gate width again as the slices' LO inputs).
      - 1.201
      - 7.41
      - 34.3%
-     - 34.5
-     - 10.9%
+     - 34.8
+     - 10.8%
    * - 16
      - 5.48
      - 45.5%
@@ -99,7 +100,7 @@ of the LO trees and tuners (as much gate width again as the slices' LO inputs).
      - 1.182
      - 1.42
      - 21.5%
-     - 29.7
+     - 30.0
      - 3.8%
 
 R_sw depends on the code because a disabled unit still sits on its pull-down, so R_sw =
@@ -149,7 +150,7 @@ Stretch rows
 ------------
 
 The model reaches the pout row at tt (13.25 dBm against 13 dBm) but neither efficiency row
-(24.2% against 45% at full code, 10.9% against 25% at code 32). Even with no gate drive at all
+(24.0% against 45% at full code, 10.8% against 25% at code 32). Even with no gate drive at all
 the array gives only 48.5% at full code, because the inductor alone takes R_ind / (R_L + R_ind
 + R_sw) = 19% of the series power and the C_in loss another 15%. The gate drive of 128 slices
 at 2.56 fF/um and their trees then costs about as much as the output power. A larger inductor

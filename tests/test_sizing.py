@@ -123,11 +123,11 @@ def test_series_power_splits_by_resistance():
 
 
 def test_switched_width_by_hand():
-    # 126 x (5 + 12 + 2.5 + 3) + 2 probes x 5.5 + 128 x 5.5 for the trees
-    assert sizing.switched_width(63, 5.0, 12.0, 2.5, 3.0) == pytest.approx(3550.0)
-    # 128 idle slices and the trees
-    assert sizing.switched_width(0, 5.0, 12.0, 2.5, 3.0) == pytest.approx(1408.0)
-    assert sizing.switched_width(63, 5.0, 12.0, 2.5, 3.0, tree_factor=0) == pytest.approx(2846.0)
+    # 126 coded and 2 probe slices x (5 + 12 + 2.5 + 3), and 128 x 5.5 for the trees
+    assert sizing.switched_width(63, 5.0, 12.0, 2.5, 3.0) == pytest.approx(3584.0)
+    # 126 idle slices, the 2 probes and the trees
+    assert sizing.switched_width(0, 5.0, 12.0, 2.5, 3.0) == pytest.approx(126 * 5.5 + 2 * 22.5 + 704.0)
+    assert sizing.switched_width(63, 5.0, 12.0, 2.5, 3.0, tree_factor=0) == pytest.approx(2880.0)
 
 
 def test_efficiency_counts_every_input():
@@ -137,7 +137,10 @@ def test_efficiency_counts_every_input():
     gates = point.q_switch * width * point.vdd ** 2 * point.frequency
     assert figures.gate_power == pytest.approx(gates)
     assert figures.cin_power == pytest.approx(figures.c_in * point.vdd ** 2 * point.frequency)
-    assert figures.efficiency == pytest.approx(figures.pout / (figures.series_power + figures.cin_power + gates))
+    probes = 2 * point.c_array / 126 * point.vdd ** 2 * point.frequency
+    assert figures.probe_power == pytest.approx(probes)
+    assert figures.efficiency == pytest.approx(
+        figures.pout / (figures.series_power + figures.cin_power + gates + probes))
     assert figures.array_efficiency == pytest.approx(figures.pout / (figures.series_power + figures.cin_power))
 
 
