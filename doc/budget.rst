@@ -6,8 +6,8 @@ machine (8 cores) and on two of its cores (``taskset -c 0,1``), from a fresh clo
 empty HOME, so that the venv is created from scratch. signoff runs its checks side by side,
 so the per-check times overlap and do not add up to the whole run.
 
-Capacitor array
----------------
+Capacitor array, switch slice and device sampler
+------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -16,34 +16,36 @@ Capacitor array
    * - Step
      - 8 cores, s
      - 2 cores, s
-   * - ``make layout`` (cap_array GDS, xschem netlist, LEF)
-     - 1.0
-     - 0.9
-   * - pytest, 267 tests
-     - 8.2
-     - 9.5
-   * - drc (kit's KLayout deck, cap_array)
-     - 9.8
+   * - ``make layout`` (three GDS, two xschem netlists, one LEF)
+     - 8.0
+     -
+   * - pytest, 586 tests and one listed miss
+     -
+     - 18.3
+   * - drc (kit's KLayout deck, three cells)
      - 12
+     - 22
    * - lvs (Magic and netgen)
-     - 1.7
-     - 6
-   * - pex (Magic)
-     - 1.7
-     - 6
+     - 2
+     - 4
+   * - pex (Magic, the slice with wire resistance)
+     - 2
+     - 4
    * - spec, the weights bench at five corners
-     - 2.1
-     - 11
+     - 3
+     - 14
    * - faults, four planted faults
-     - 4.6
-     - 7
+     - 6
+     - 13
    * - whole ``.ci/run``, venv included
-     - 41
-     - 48
+     - 57
+     - 79
 
-One run of the weights bench (one AC point on the extracted array) takes 0.03 s in ngspice
-and 0.10 s with the post-script; ``signoff sim signoff/scpa6.toml weights --corner tt`` takes
-2.7 s with its extraction. The transient benches of the later parts will dominate the budget.
+The pytest run includes the slice bench at tt on the schematic and the ideal-switch bench
+(nine short transients), about 5 s together. One run of the weights bench (one AC point on
+the extracted array) takes 0.03 s in ngspice. ``make characterize`` runs the slice bench on
+the extracted slice at the five corners in 32 s on 8 cores. The transient benches of the later
+parts will dominate the budget, see the projection below.
 
 Simulation step
 ---------------
