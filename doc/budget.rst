@@ -18,9 +18,9 @@ Capacitor array, switch slice and device sampler
      - 2 cores, s
    * - ``make layout`` (three GDS, two xschem netlists, one LEF)
      - 8.0
-     -
+     - 7.5
    * - pytest, 586 tests and one listed miss
-     -
+     - 19.6
      - 18.3
    * - drc (kit's KLayout deck, three cells)
      - 12
