@@ -183,13 +183,18 @@ def run_script(cell, outdir, **environment):
                           capture_output=True, text=True, timeout=600)
 
 
-@pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
+def netlisted(tmp_path_factory, cell):
+    """The cell's schematic netlisted by the project's script, or a test failure."""
     outdir = tmp_path_factory.mktemp("xschem")
-    result = run_script("cap_array", outdir)
+    result = run_script(cell, outdir)
     if result.returncode != 0:
         pytest.fail(f"netlisting failed ({result.returncode}):\n{result.stdout}\n{result.stderr}")
-    return (outdir / "cap_array.spice").read_text()
+    return (outdir / f"{cell}.spice").read_text()
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    return netlisted(tmp_path_factory, "cap_array")
 
 
 # xschem netlist

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from alfscpaprims.scpa6 import design
-from tests.test_schematic import ROOT, logical_lines, parse_parameters, run_script, spice_number
+from tests.test_schematic import ROOT, logical_lines, netlisted, parse_parameters, spice_number
 
 DECK = ROOT / "benches" / "slice.sp"
 PORTS = ["LO", "EN", "OUT", "VDD", "VSS"]
@@ -182,11 +182,7 @@ def run_bench(folder, cell, extra=()):
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    outdir = tmp_path_factory.mktemp("xschem")
-    result = run_script("switch_slice", outdir)
-    if result.returncode != 0:
-        pytest.fail(f"netlisting failed ({result.returncode}):\n{result.stdout}\n{result.stderr}")
-    return (outdir / "switch_slice.spice").read_text()
+    return netlisted(tmp_path_factory, "switch_slice")
 
 
 @pytest.fixture(scope="module")
