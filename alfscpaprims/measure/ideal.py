@@ -3,10 +3,10 @@
 import argparse
 import math
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+from alfscpaprims.measure import MeasureError, report, run_ngspice
 
 DECK = Path(__file__).resolve().parents[2] / "benches" / "ideal_array.sp"
 LOG = "run.log"
@@ -16,10 +16,6 @@ RUNS = ("ideal", "inductor", "slice")
 SETTINGS = ("f0_hz", "vdd_v", "rl_ohm", "c_array_f", "l_h", "r_ind_ohm", "r_n_ohm", "r_p_ohm", "cycles")
 POWERS = ("pout_w", "load_w", "inductor_w", "supply_w", "switch_w", "pae")
 LINE = re.compile(r"^\s*((?:bench|ideal|inductor|slice)\.\S+)\s*=\s*(.*?)\s*$")
-
-
-class MeasureError(Exception):
-    pass
 
 
 def expected():
@@ -76,8 +72,6 @@ def simulate(folder, deck=DECK, maxstep=None):
     folder, deck = Path(folder), Path(deck)
     if not deck.is_file():
         raise MeasureError(f"{deck} is missing")
-    if not shutil.which("ngspice"):
-        raise MeasureError("ngspice is not on PATH")
     text = deck.read_text()
     if maxstep is not None:
         text, count = re.subn(r"(?m)^(\.param .*\bmaxstep=)\S+", rf"\g<1>{maxstep}", text)
@@ -89,14 +83,7 @@ def simulate(folder, deck=DECK, maxstep=None):
     (folder / deck.name).write_text(text)
 
     # -n keeps any start-up file out, because the deck needs no kit
-    done = subprocess.run(["ngspice", "-b", "-n", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = folder / LOG
-    log.write_text(done.stdout)
-    trouble = [line.strip() for line in done.stdout.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
-    if done.returncode or trouble:
-        raise MeasureError(f"ngspice failed ({trouble[0] if trouble else f'exit code {done.returncode}'}), see {log}")
-    return done.stdout
+    return run_ngspice(folder, deck.name, options=["-n"], log=LOG)
 
 
 def main(argv=None):
@@ -104,14 +91,7 @@ def main(argv=None):
                                      description="Run the ideal-switch array bench and print its figures.")
     parser.add_argument("folder", help="the run folder")
     arguments = parser.parse_args(argv)
-    try:
-        found = figures(read(simulate(arguments.folder)))
-    except MeasureError as error:
-        print(f"ideal: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("ideal", lambda: figures(read(simulate(arguments.folder))))
 
 
 if __name__ == "__main__":

@@ -5,20 +5,16 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from alfscpaprims.measure import MeasureError, report, run_ngspice
 from alfscpaprims.scpa6.design import BITS, CODED_UNITS
 
 DATA = "weights.data"
 HALVES = ("a", "b")
 KIT = "ihp-sg13g2"
 DECK = Path(__file__).resolve().parents[2] / "benches" / "weights.sp"
-
-
-class MeasureError(Exception):
-    pass
 
 
 def bit_names():
@@ -115,8 +111,6 @@ def simulate(netlist, folder, deck=DECK):
     spiceinit = Path(os.environ["PDK_ROOT"], KIT, "libs.tech/ngspice/.spiceinit")
     if not spiceinit.is_file():
         raise MeasureError(f"{spiceinit} is missing")
-    if not shutil.which("ngspice"):
-        raise MeasureError("ngspice is not on PATH")
 
     folder.mkdir(parents=True, exist_ok=True)
     (folder / DATA).unlink(missing_ok=True)
@@ -126,14 +120,7 @@ def simulate(netlist, folder, deck=DECK):
 
     # the kit's start-up file finds the models through PDK_ROOT and PDK
     (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
-    environment = {**os.environ, "PDK": KIT}
-    done = subprocess.run(["ngspice", "-b", "weights.sp"], cwd=folder, env=environment,
-                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = folder / "run.log"
-    log.write_text(done.stdout)
-    trouble = [line.strip() for line in done.stdout.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
-    if done.returncode or trouble:
-        raise MeasureError(f"ngspice failed ({trouble[0] if trouble else f'exit code {done.returncode}'}), see {log}")
+    run_ngspice(folder, "weights.sp", environment={**os.environ, "PDK": KIT})
 
 
 def main(argv=None):
@@ -143,16 +130,13 @@ def main(argv=None):
     parser.add_argument("--netlist", help="first run the bench in the folder on this netlist of cap_array")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or ".")
-    try:
+
+    def compute():
         if arguments.netlist:
             simulate(arguments.netlist, folder)
-        found = measure(folder)
-    except MeasureError as error:
-        print(f"weights: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return measure(folder)
+
+    return report("weights", compute)
 
 
 if __name__ == "__main__":
