@@ -9,8 +9,8 @@ VENV ?= $(HOME)/.venvs/alfscpaprims
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-CELLS := cap_array switch_slice mos_sampler
-SCHEMATICS := cap_array switch_slice
+CELLS := cap_array switch_slice mos_sampler duty_tuner_n duty_tuner_p lo_tree
+SCHEMATICS := cap_array switch_slice duty_tuner_n duty_tuner_p lo_tree
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LEFS := build/lef/cap_array.lef
@@ -18,7 +18,7 @@ SOURCES := $(wildcard alfscpaprims/*.py alfscpaprims/*/*.py)
 
 CORNERS := tt ss_hot ff_cold sf fs
 
-.PHONY: all layout signoff test pytest check-layout characterize venv clean
+.PHONY: all layout signoff test pytest check-layout characterize venv kpex kpex-venv clean
 
 all: layout signoff
 
@@ -44,6 +44,14 @@ build/gds/mos_sampler.gds: $(SOURCES) | $(VENV)/.installed
 	@mkdir -p $(@D)
 	$(PYTHON) -m alfscpaprims.sampler $@
 
+build/gds/duty_tuner_%.gds: $(SOURCES) | $(VENV)/.installed
+	@mkdir -p $(@D)
+	$(PYTHON) -m alfscpaprims.tuner $@ duty_tuner_$*
+
+build/gds/lo_tree.gds: $(SOURCES) | $(VENV)/.installed
+	@mkdir -p $(@D)
+	$(PYTHON) -m alfscpaprims.lo_tree $@
+
 build/netlist/%.spice: xschem/%.sch xschem/*.sym scripts/xschem_netlist.sh
 	@mkdir -p $(@D) $(HOME)/.xschem
 	scripts/xschem_netlist.sh $* $(@D)
@@ -52,17 +60,42 @@ build/lef/%.lef: build/gds/%.gds $(SOURCES) | $(VENV)/.installed
 	@mkdir -p $(@D)
 	$(PYTHON) -m alfscpaprims.lef $< $@
 
+# second extraction with klayout-pex, in its own Python 3.12 venv (doc/extraction.rst)
+KPEX_VENV ?= $(HOME)/.venvs/kpex
+KPEX_BASE_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
+KPEX_CELLS := switch_slice duty_tuner_n lo_tree
+
+kpex: $(KPEX_CELLS:%=build/kpex/%.spice)
+
+kpex-venv: $(KPEX_VENV)/.installed
+
+$(KPEX_VENV)/.installed:
+	$(KPEX_BASE_PYTHON) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/python -m pip install --quiet uv
+	$(KPEX_VENV)/bin/uv pip install --quiet --python $(KPEX_VENV)/bin/python klayout-pex==0.6.12
+	touch $@
+
+build/kpex/%.spice: build/gds/%.gds build/netlist/%.spice alfscpaprims/kpex.py | $(VENV)/.installed $(KPEX_VENV)/.installed
+	@mkdir -p $(@D)
+	$(PYTHON) -m alfscpaprims.kpex extract $* --gds $< --schematic build/netlist/$*.spice \
+		--kpex $(KPEX_VENV)/bin/kpex --work build/kpex/$* -o $@
+
 check-layout: build/gds/cap_array.gds
 	$(PYTHON) -m alfscpaprims.checks --require-array build/gds/cap_array.gds
 
-# characterisation outside CI: the slice bench on the extracted slice at every corner
+# characterisation outside CI: the slice, the LO tree, the PMOS-based tuner and the duty bench at
+# every corner, and the duty bench's tuned phase over 20 mismatch samples at tt
 characterize: layout
 	@mkdir -p build/characterize
-	for corner in $(CORNERS); do \
-		signoff sim signoff/scpa6.toml slice --corner $$corner --out build/characterize/slice_$$corner \
-			> build/characterize/slice_$$corner.txt || exit 1; \
+	for bench in slice tree duty_p duty; do \
+		for corner in $(CORNERS); do \
+			signoff sim signoff/scpa6.toml $$bench --corner $$corner --samples 0 \
+				--out build/characterize/$${bench}_$$corner > build/characterize/$${bench}_$$corner.txt || exit 1; \
+		done; \
 	done
-	grep -h "^slice " build/characterize/slice_*.txt
+	signoff sim signoff/scpa6.toml duty --corner tt --samples 20 --out build/characterize/duty_samples \
+		> build/characterize/duty_samples.txt
+	grep -h "^slice \|^tree \|^duty_p \|^duty " build/characterize/*.txt
 
 signoff: layout
 	signoff run signoff/scpa6.toml

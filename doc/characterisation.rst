@@ -100,3 +100,189 @@ adds about 14 Ohm to the pull-down and 7 Ohm to the pull-up at tt (the schematic
 and 171.4 Ohm). R_on is the small-signal value near the rail, so the OUT edges are slower than
 2.2 R_on C would suggest. The slice alone already stretches the duty cycle by 0.9 to 2.5
 points, which the tuners must take up.
+
+LO tree
+-------
+
+The tree bench (``benches/tree.sp``) drives the extracted lo_tree, with wire resistance and
+capacitance, from an ideal 2.4 GHz source with 30 ps ramps, and loads each row port with its 8
+slices' LO input charge (8 x 17.1 fF). It prints the delay from IN to every row port, the skew
+between the rows, and the 10-90% edge of every stage. ``make characterize`` ran it at every
+corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+   * - delay IN to the probe's row, ps
+     - 153.0
+     - 213.8
+     - 117.1
+     - 151.6
+     - 155.1
+   * - skew between rows, rise / fall, ps
+     - 1.8 / 1.0
+     - 1.9 / 1.0
+     - 1.8 / 1.0
+     - 1.8 / 1.1
+     - 1.9 / 1.0
+   * - even rows against odd rows, ps
+     - 0.28
+     - 0.30
+     - 0.27
+     - 0.28
+     - 0.29
+   * - input stage edges, fall / rise, ps
+     - 52.0 / 60.5
+     - 69.6 / 83.9
+     - 44.8 / 44.3
+     - 56.5 / 54.2
+     - 47.8 / 64.8
+   * - first stage edges, rise / fall, ps
+     - 64.4 / 60.9
+     - 89.2 / 81.3
+     - 48.7 / 49.5
+     - 61.7 / 61.7
+     - 67.0 / 60.2
+   * - trunk edges, fall / rise, ps
+     - 41.5 / 49.0
+     - 59.2 / 66.7
+     - 32.8 / 37.1
+     - 42.5 / 45.2
+     - 40.9 / 53.1
+   * - leaf of the probe's row, rise / fall, ps
+     - 74.5 / 66.4
+     - 95.7 / 85.8
+     - 61.8 / 57.7
+     - 70.9 / 67.7
+     - 77.9 / 65.4
+
+Every stage stays inside 100 ps at ss_hot, wire included; the slowest is the leaf at 95.7 ps.
+The first sizes (a 14/30 um row inverter and a 40/84 um trunk) read 107 ps at the leaf and
+129 ps at the trunk at ss_hot, so the rows, the trunk, the first stage and the input stage were
+widened in turn. Even rows carry one unit pitch more Metal3 than odd rows, which reads 0.3 ps.
+The row skew of 1 to 2 ps is between row ports that differ in where their wire joins the
+trunk's tree, and is common to both halves, because half B is the same cell turned.
+
+Duty tuner pair
+---------------
+
+The duty bench (``benches/duty.sp``) runs the extracted matched pair with both extracted trees
+and one extracted switch_slice with its unit capacitor per path, and steps both tuners through
+the 40 states. ``make characterize`` ran it at every corner without mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+   * - duty at state 20, A / B, %
+     - 50.60 / 50.61
+     - 48.55 / 48.56
+     - 50.22 / 50.22
+     - 50.74 / 50.75
+     - 50.39 / 50.40
+   * - tuner range at the probe (path A), %
+     - 48.10 to 53.11
+     - 41.67 to 54.99
+     - 48.74 to 51.74
+     - 48.25 to 53.26
+     - 47.85 to 52.92
+   * - best error (duty.error_pct), points
+     - 0.017
+     - 0.094
+     - 0.026
+     - 0.072
+     - 0.076
+   * - state chosen, A / B
+     - 16 / 16
+     - 25 / 25
+     - 18 / 18
+     - 13 / 13
+     - 17 / 17
+   * - largest step over the mean fine step (duty.step_ratio)
+     - 1.05
+     - 1.14
+     - 1.57
+     - 1.10
+     - 1.05
+   * - phase error after tuning (duty.phase_error_deg), degrees
+     - 0.01
+     - 0.02
+     - -0.06
+     - 0.01
+     - 0.02
+   * - latency LO pin to probe, ps
+     - 370
+     - 562
+     - 264
+     - 366
+     - 377
+
+The ff_cold step ratio depends on the simulator's step, because a fine step there is only
+0.1 points (0.4 ps): it reads 1.78 with a 10 ps maximum step, 1.57 with 5 ps (the bench's) and
+1.49 with 2.5 ps. The other figures moved by less than a tenth of their margins between 10 and
+5 ps at tt. The untuned duty at state 20 is within 1.5 points of 50% at every corner, and the
+ranges cover 50% with at least 1.2 points to spare at each end, and at ss_hot 50% falls
+at state 25 of 39.
+
+PMOS-based tuner
+----------------
+
+The duty_p bench (``benches/duty_p.sp``) drives two extracted duty_tuner_p from LO_A and LO_B,
+each into its wire (15 fF) and an inverter of the tree's input size, with the PMOS column of
+Table 8.1 on its gates, and reads the curve at the tuner's output with the same post-script.
+``make characterize`` ran it at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+   * - range, state 0 to state 39 (path A), %
+     - 55.25 to 47.43
+     - 59.59 to 45.59
+     - 53.17 to 48.25
+     - 55.30 to 47.40
+     - 55.03 to 47.32
+   * - duty at state 20, %
+     - 51.29
+     - 52.27
+     - 50.66
+     - 51.28
+     - 51.13
+   * - best error, points
+     - 0.076
+     - 0.172
+     - 0.054
+     - 0.105
+     - 0.006
+   * - largest step over the mean fine step
+     - 1.05
+     - 1.11
+     - 1.11
+     - 1.07
+     - 1.04
+   * - latency LO to the tuner's output, ps
+     - 147
+     - 226
+     - 100
+     - 148
+     - 146
+
+The PMOS-based tuner lowers its output's duty cycle as k rises, by 7.8 points over the 40
+states at tt, so a centre-preserving pair (duty_tuner_n followed by duty_tuner_p) would need the
+PMOS tuner driven from 39 - k to move both edges the same way.

@@ -32,7 +32,11 @@ Findings of the plan review
      - The slice bench prints the slowest edge in the slice at each corner (``make
        characterize``, doc/characterisation.rst). On the extracted slice with wire R and C
        it is 68.9 ps at ss_hot. The first NAND2 (2.5 um NMOS, 3.0 um PMOS) read 142.6 ps at
-       ss_hot on the schematic and was doubled. LO tree and duty bench: not built yet.
+       ss_hot on the schematic and was doubled. The tree bench (benches/tree.sp, ``make
+       characterize``) prints every stage's edges on the extracted lo_tree with wire R and C.
+       At ss_hot the slowest is 95.7 ps, at the leaf of the probe's row, after the tree was
+       upsized twice from 84 to 129 ps at the trunk. The tuner's own starved nodes are slower
+       (doc/characterisation.rst).
    * - 2
      - A dropped MSB unit passes the combined AM-AM sweep. With 31 units in half A's MSB, the
        step at 31 to 32 reads DNL -0.495 LSB and INL 0.25 LSB, because one unit of one half is
@@ -53,7 +57,8 @@ Findings of the plan review
      - The HD3 fault is sized from this calculation so that the residual after retuning is
        larger, and a small realistic error (one fine device at twice its width) goes to the
        tuner_step row instead.
-     - Not built yet (faults tuner_missized and tuner_step_missized).
+     - tuner_step_missized: the [[fault]] on spec:tuner_step, which reads a step ratio of 2.94
+       and 2.96 on path B (finding 13). tuner_missized (spec:hd3): not built yet.
    * - 4
      - The probe shared a leaf of the LO tree with a coded slice. 64 leaves fed 65 slices, and
        the shared leaf read 71.0% duty against 54.3% elsewhere at tt, with no switching at sf.
@@ -63,7 +68,9 @@ Findings of the plan review
        corners of the core, and their top plates join the VSS ring. The array holds 126 units
        on TOP, so N = 63.
      - cap_array layout and schematic (LVS of cap_array; test_schematic checks the probe
-       plates). Duty at the probe after tuning: not built yet.
+       plates). The duty bench loads the probe's leaf with an extracted switch_slice and its
+       unit capacitor and the other leaves with their LO input charge, and measures the duty
+       there. The comparison with the hd3 bench's duty at the same state: not built yet.
    * - 5
      - AM-AM windows that include the resonator's settling. With an envelope time constant of
        0.27 ns (0.64 cycles), an ideal array stepped through 0, 31, 32 and 63 with 8-cycle
@@ -81,7 +88,10 @@ Findings of the plan review
      - The duty bench measures the latency at each corner and starts each window one cycle
        after it, with at least two clean periods. A window with fewer edges than expected
        fails.
-     - Not built yet (measure.duty tests).
+     - tests/test_measure_duty.py: a probe that follows each state 2.3 periods late still reads
+       each state's own duty, a schedule too short for the latency fails, and a state window
+       without edges fails. The bench holds each state for 4 periods and the windows start one
+       period after the measured latency (about 360 ps at tt).
    * - 7
      - CI did not fit in 60 minutes on 2 cores. Five corners, the samples of every row and the
        faults that re-run spec rows came to 57 to 119 minutes before DRC, LVS and extraction.
@@ -121,6 +131,54 @@ Findings of the plan review
        test_mismatch (two seeds give different unit capacitances, with and without mm_ok on
        the line, and the typical corner gives none).
 
+Findings of the review of the tuner change
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Tuners that move opposite edges turn duty correction into phase error (the same case
+       as 2.1): at a corner 4.8 points off, the A-B phase reaches 77.3 degrees with both duty
+       cycles at 50%, and HD3 -29.3 dBc.
+     - high
+     - Both paths use duty_tuner_n, as a matched pair.
+     - duty.phase_error_deg at every corner (make characterize) and over the samples of the
+       row phase.
+   * - 11
+     - The HD3 fault cannot live in a shared tuner cell: shrinking a restoring inverter of
+       duty_tuner_n delays both paths alike, and retuning restores both.
+     - high
+     - The fault tuner_missized points tuner B's instance at a copy cell, in the schematic and
+       the layout alike.
+     - Not built yet: it needs the hd3 bench on the whole block. The copy-cell mechanism is in
+       use for tuner_step_missized.
+   * - 12
+     - After one-edge tuning the A-B error is the difference between the paths in the delay
+       of the untuned edge. In 16 copies of a 13-stage path that edge spread by 5.2 ps sigma
+       at tt, and one pair of eight reached 17.1 degrees.
+     - high
+     - The row phase bounds the mean plus and minus 3 sigma of duty.phase_error_deg over 10
+       samples to 12 degrees. The path is 10 stages, the devices on the untuned edge are wide
+       (the tree's with fingers of 7.5 to 10.5 um), and the tuner's offset is set on the
+       starved side.
+     - The row phase over 10 samples in every ``signoff run``, and 20 samples in ``make
+       characterize`` (doc/characterisation.rst).
+   * - 13
+     - Doubling one fine device may not fail tuner_step: with eq. 3.16 sizing its step grows by
+       2(n_i + S_i)/(n_i + 2 S_i), 1.71 for S_0 = 5 and 1.85 for S_0 = 11.
+     - medium
+     - The fault tuner_step_missized draws the first fine device at four times its width, which
+       eq. 3.15 puts at 2.97 mean fine steps, in a copy cell used only by tuner B.
+     - tests/test_tuning.py (both ratios above and the patch's width), and the [[fault]]
+       tuner_step_missized on spec:tuner_step (2.94 and 2.96 measured on path B).
+
 Cases from the second reading of the plan
 -----------------------------------------
 
@@ -145,13 +203,94 @@ Cases from the second reading of the plan
        degrees. So 16 degrees of phase error use the whole limit before any duty error or
        path delay mismatch is added.
      - high
-     - Not decided yet. The rule for the tuner part: after tuning, the A-B phase at the two
-       probes must stay within a few degrees of 60 at every corner, and the hd3 bench prints
-       it. One way is the same tuner type on both paths in release 1, so that both
-       corrections move the same edge. That changes the architecture and goes to a design
-       reviewer first.
-     - Not built yet (tuners and the hd3 bench). The case is written into the pending rows of
-       spec:hd3 and of both tuner cells.
+     - Both paths use the NMOS-based tuner duty_tuner_n as a matched pair (findings 10 to 13
+       below), so both corrections move the same edge.
+     - The duty bench's phase figure (duty.phase_error_deg) on the row phase, over the 10
+       mismatch samples at tt in every ``signoff run``, and at every corner in ``make
+       characterize``.
+
+
+Findings of the review of the LO path as built
+----------------------------------------------
+
+One reviewer read the plan, the specification and a description of the tuners, the LO tree and
+the duty bench as built (four tree inverters, so ten inversions from LO pin to probe; the tree's
+buffers beside the array and only wires under the units; lumped leaf loads at the tree's row
+ports), and worked the cases on a model of one path with the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8.1
+     - At ss_hot the tuned A-B phase spreads more than at tt. The model gave a sigma of 4.3
+       degrees at ss_hot with both paths on one state (mean plus 3 sigma 14.0), and 2.8 with
+       each path tuned to its own state (mean plus 3 sigma 10.3), against 2.6 at tt. The
+       kit varies L by an absolute 2 nm per instance, so wider devices barely narrow it; the
+       spread follows the untuned edge's delay (536 ps over ten stages at ss_hot).
+     - medium
+     - None in the design yet. The row phase takes its samples at tt, where the extracted pair
+       reads mean plus and minus 3 sigma well inside 12 degrees (doc/characterisation.rst). Magic
+       writes one instance per finger, so the L draw averages over a device's fingers in the
+       signed-off netlist, which the one-instance model did not. The centre-preserving fallback
+       stays the next step if a sampled run at ss_hot shows the spread.
+     - The row phase (10 samples at tt). Samples at ss_hot: not run in CI; see
+       doc/characterisation.rst for what was run.
+   * - 8.2
+     - At ss_hot the untuned edge moves with the tuner state, because the tree does not settle
+       in the short half of a 40% pulse: 518.8 ps at k = 0, 541.0 ps at k = 39 in the model.
+       Two paths tuned to states 10 apart add about 3 degrees.
+     - medium
+     - The tree was upsized for edge time (every stage at or below 96 ps at ss_hot on the
+       extracted tree with wire resistance), which also shortens the settling.
+     - Not covered: the duty bench prints the largest and least latency of each path, not the
+       untuned edge's delay per state.
+   * - 8.3
+     - The two halves' row tracks run side by side under every row, but each lo_tree is
+       extracted alone, so the duty bench leaves out their coupling. About 4 fF per row would
+       shift the phase by -0.4 degrees at tt and -0.9 at ss_hot, the same sign in every
+       sample.
+     - low
+     - Half A's tracks lie above the slices' LO line and half B's below it, 0.82 um apart at the
+       closest. The hd3 bench on the extracted scpa6 will see the coupling.
+     - Not built yet (hd3 bench).
+   * - 8.4
+     - A disabled slice takes 10.6 fF of LO charge against 17.3 fF enabled, so the tree's delay
+       and the duty move with the amplitude code (13 ps earlier and -0.33 points at tt with
+       every coded slice off).
+     - low
+     - None needed: both halves move alike at every code, so the phase row and full-code HD3
+       are unaffected. It is AM-PM of the block, for the amam characterisation.
+     - Not built yet (amam bench).
+   * - 8.5
+     - The coarse stage's starved node is slower than the 100 ps that the plan allows on the LO
+       path: 115 ps (10-90%) at ss_hot in state 0, 84 ps in state 20 and 47 ps in state 39, on
+       the tuner's schematic with the extracted tree and slice.
+     - medium
+     - Not fixed. The slow edge at that node is how the tuner delays its edge, and the restoring
+       inverter behind it gives 37 to 66 ps. Every other node of the path meets 100 ps at
+       ss_hot.
+     - Listed as open in the closing note of this work.
+
+   * - 8.6
+     - The plan's fallback has both tuners of a path raise the duty cycle as k rises, driven
+       through the two columns of Table 8.1. On the extracted duty_tuner_p driven that way, the
+       duty at its output falls from 55.25% at state 0 to 47.43% at state 39 (tt), as the
+       thesis describes for a PMOS-based tuner followed by an inverter.
+     - low
+     - None now (release 1 does not use the fallback). A centre-preserving pair needs the
+       PMOS tuner on the codes of state 39 - k.
+     - The duty_p bench (doc/characterisation.rst).
+
+The reviewer also read the checkerboard as plain, in which a turn by 180 degrees keeps a site's
+colour and tree B would land on half A. The map of cap_array is mirrored about its vertical
+centre line, so the turn maps half A onto half B and probe A onto probe B; test_lo_tree checks
+every leaf of the turned tree against the map.
 
 Cases found while sizing the switch slice
 -----------------------------------------

@@ -76,6 +76,84 @@ def parse_parameters(name, tokens, problems):
     return parameters
 
 
+MOS_PARAMETERS = {"w", "l", "ng", "m"}
+
+
+def subckt_devices(text, cell, ports, problems):
+    """The device lines of one subcircuit as (name, nodes, model, parameters, line).
+
+    Problems of the subcircuit, its port order and each line are added to problems; None
+    comes back when the subcircuit cannot be found."""
+    lines = logical_lines(text)
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()]]
+    if len(starts) != 1:
+        problems.append(f"{len(starts)} .subckt {cell} found, expected one")
+        return None
+    start = starts[0]
+    ends = [index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".ends")]
+    if not ends:
+        problems.append(f".subckt {cell} has no .ends")
+        return None
+    found = lines[start].split()[2:]
+    if [port.lower() for port in found] != [port.lower() for port in ports]:
+        problems.append(f"port order differs: {' '.join(found)}")
+
+    devices = []
+    names = set()
+    for line in lines[start + 1:ends[0]]:
+        if not line or line.startswith("*"):
+            continue
+        tokens = line.split()
+        if len(tokens) < 6 or not tokens[0].lower().startswith("x") or "=" in "".join(tokens[:6]):
+            problems.append(f"unparsed line: {line}")
+            continue
+        name = tokens[0]
+        if name.lower() in names:
+            problems.append(f"{name} appears twice")
+            continue
+        names.add(name.lower())
+        parameters = parse_parameters(name, tokens[6:], problems)
+        if set(parameters) != MOS_PARAMETERS:
+            problems.append(f"{name}: parameters {sorted(parameters)}, expected {sorted(MOS_PARAMETERS)}")
+        devices.append((name, tuple(tokens[1:5]), tokens[5].lower(), parameters, line))
+    return devices
+
+
+def mos_values(name, parameters, problems):
+    """w and l in metres, ng and m of one device line, or None with a problem added."""
+    try:
+        return (spice_number(parameters.get("w", "")), spice_number(parameters.get("l", "")),
+                int(parameters.get("ng", "")), int(parameters.get("m", "")))
+    except ValueError:
+        problems.append(f"{name}: w, l, ng or m is not a number")
+        return None
+
+
+def match_mos(devices, table, what, length_um, problems):
+    """Match device lines against (model, d, g, s, b, width_um, fingers) rows, each row once."""
+    expected = [(model, tuple(node.lower() for node in nodes), width, fingers)
+                for model, *nodes, width, fingers in table]
+    for name, nodes, model, parameters, line in devices:
+        nodes = tuple(node.lower() for node in nodes)
+        values = mos_values(name, parameters, problems)
+        if values is None:
+            continue
+        width, length, fingers, multiplier = values
+        if not math.isclose(length, length_um * 1e-6, rel_tol=1e-9):
+            problems.append(f"{name}: l={parameters['l']}, expected {length_um}u")
+        if multiplier != 1:
+            problems.append(f"{name}: m={multiplier}, expected 1")
+        match = next((device for device in expected if device[:2] == (model, nodes)
+                      and math.isclose(device[2] * 1e-6, width, rel_tol=1e-9) and device[3] == fingers), None)
+        if match is None:
+            problems.append(f"{name} matches no device of the {what}: {line}")
+        else:
+            expected.remove(match)
+    for model, nodes, width, fingers in expected:
+        problems.append(f"missing {model} d g s b = {' '.join(nodes)}, w={width}u ng={fingers}")
+    return problems
+
+
 def netlist_problems(text, cell="cap_array"):
     """Ways the netlist differs from the SCPA6 cap_array, an empty list when it matches."""
     problems = []

@@ -10,11 +10,10 @@ from pathlib import Path
 import pytest
 
 from alfscpaprims.scpa6 import design
-from tests.test_schematic import ROOT, logical_lines, netlisted, parse_parameters, spice_number
+from tests.test_schematic import ROOT, logical_lines, match_mos, netlisted, spice_number, subckt_devices
 
 DECK = ROOT / "benches" / "slice.sp"
 PORTS = ["LO", "EN", "OUT", "VDD", "VSS"]
-PARAMETERS = {"w", "l", "ng", "m"}
 
 # model, drain, gate, source, bulk, total width in um, fingers
 DEVICES = [
@@ -51,62 +50,10 @@ SWITCHED_JUNCTION_FF = 6.0
 def slice_problems(text):
     """Ways the netlist differs from the design point's switch_slice, an empty list when it matches."""
     problems = []
-    lines = logical_lines(text)
-
-    # Subcircuit and ports
-    starts = [index for index, line in enumerate(lines)
-              if line.lower().split()[:2] == [".subckt", "switch_slice"]]
-    if len(starts) != 1:
-        return [f"{len(starts)} .subckt switch_slice found, expected one"]
-    start = starts[0]
-    ends = [index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".ends")]
-    if not ends:
-        return [".subckt switch_slice has no .ends"]
-    ports = lines[start].split()[2:]
-    if [port.lower() for port in ports] != [port.lower() for port in PORTS]:
-        problems.append(f"port order differs: {' '.join(ports)}")
-
-    # Devices
-    expected = [(model, tuple(node.lower() for node in nodes), width, fingers)
-                for model, *nodes, width, fingers in DEVICES]
-    names = set()
-    for line in lines[start + 1:ends[0]]:
-        if not line or line.startswith("*"):
-            continue
-        tokens = line.split()
-        if len(tokens) < 6 or not tokens[0].lower().startswith("x") or "=" in "".join(tokens[:6]):
-            problems.append(f"unparsed line: {line}")
-            continue
-        name, nodes, model = tokens[0], tuple(node.lower() for node in tokens[1:5]), tokens[5].lower()
-        if name.lower() in names:
-            problems.append(f"{name} appears twice")
-        names.add(name.lower())
-        parameters = parse_parameters(name, tokens[6:], problems)
-        if set(parameters) != PARAMETERS:
-            problems.append(f"{name}: parameters {sorted(parameters)}, expected {sorted(PARAMETERS)}")
-        try:
-            width = spice_number(parameters.get("w", ""))
-            length = spice_number(parameters.get("l", ""))
-            fingers = int(parameters.get("ng", ""))
-            multiplier = int(parameters.get("m", ""))
-        except ValueError:
-            problems.append(f"{name}: w, l, ng or m is not a number")
-            continue
-        if not math.isclose(length, design.SLICE_L * 1e-6, rel_tol=1e-9):
-            problems.append(f"{name}: l={parameters['l']}, expected {design.SLICE_L}u")
-        if multiplier != 1:
-            problems.append(f"{name}: m={multiplier}, expected 1")
-        match = next((device for device in expected
-                      if device[0] == model and device[1] == nodes
-                      and math.isclose(device[2] * 1e-6, width, rel_tol=1e-9) and device[3] == fingers),
-                     None)
-        if match is None:
-            problems.append(f"{name} matches no device of the slice: {line}")
-        else:
-            expected.remove(match)
-    for model, nodes, width, fingers in expected:
-        problems.append(f"missing {model} d g s b = {' '.join(nodes)}, w={width}u ng={fingers}")
-    return problems
+    devices = subckt_devices(text, "switch_slice", PORTS, problems)
+    if devices is None:
+        return problems
+    return match_mos(devices, DEVICES, "slice", design.SLICE_L, problems)
 
 
 def reference_netlist():

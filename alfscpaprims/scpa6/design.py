@@ -29,3 +29,40 @@ NAND_N_W = 5.0                       # each of the two series devices
 NAND_N_FINGERS = 2
 NAND_P_W = 6.0                       # each of the two parallel devices
 NAND_P_FINGERS = 2
+
+# switch slice placement in its unit cell, lower-left corner, um
+SLICE_X = 0.585
+SLICE_Y = 0.05
+
+# LO tree: W is the total width of one device over its fingers, um, L = SLICE_L. Four
+# inverters from the tuner to the leaves keep the path from LO pin to probe non-inverting.
+TREE_INPUT_N_W = 15.0
+TREE_INPUT_P_W = 36.0
+TREE_FIRST_N_W = 40.0
+TREE_FIRST_P_W = 94.5
+TREE_TRUNK_N_W = 80.0
+TREE_TRUNK_P_W = 189.0
+TREE_ROW_N_W = 17.25
+TREE_ROW_P_W = 37.5
+
+# duty tuners: starving devices in units of the unit width, sized by eq. 3.16
+TUNER_COARSE_S = (5.0, 1.0)          # baseline and first coarse device; 4 coarse devices
+TUNER_FINE_S = (17.0, 1.0)           # baseline and first fine device; 7 fine devices
+TUNER_COARSE_UNIT_W = 0.65
+TUNER_COARSE_L = 0.45
+TUNER_FINE_UNIT_W = 0.65
+TUNER_FINE_L = 0.45
+TUNER_COARSE_N_W = 4.0               # series device of the coarse stage, on the tuned edge
+TUNER_COARSE_P_W = 5.0               # untuned pull-up of the coarse stage
+TUNER_FIRST_N_W = 3.0                # restoring inverter after the coarse stage
+TUNER_FIRST_P_W = 5.5
+TUNER_FINE_N_W = 4.0
+TUNER_FINE_P_W = 5.0
+TUNER_OUT_N_W = 5.0                  # restoring inverter after the fine stage
+TUNER_OUT_P_W = 12.0
+
+# PMOS-based tuner: the tuned side is PMOS, so its series and starving devices are wider by
+# the P to N ratio, and the untuned pull-down is an NMOS
+TUNER_P_SCALE = 2.5
+TUNER_P_COARSE_N_W = 2.0             # untuned pull-down of the coarse stage
+TUNER_P_FINE_N_W = 2.4

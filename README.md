@@ -83,6 +83,73 @@ contacted width, four fingers, and two wide long fingers, NMOS and PMOS), each w
 pins, so that sign-off checks the device generator on its own in DRC and LVS. Its schematic
 is tests/cases/mos_sampler.spice.
 
+## The LO paths
+
+Each half of the array is driven by its own LO path: a 40-state duty tuner, the LO tree of its
+half, and the switch slices. Both paths use the NMOS-based tuner `duty_tuner_n`, so both tuners
+move the same edge and the corners move both paths alike. The path from an LO pin to a probe has
+ten inversions (two current-starved stages with their restoring inverters, four tree inverters,
+the slice's NAND2 and its inverter), so the probe follows its LO pin in polarity. The tuner
+moves the probe's rising edge, and the duty cycle at the probe rises with the state k.
+
+### Duty tuners
+
+A tuner is a coarse current-starved inverter (a baseline and 4 thermometer devices) and a fine
+one (a baseline and 7), each followed by a restoring inverter (thesis sections 3.2.1, 3.2.2 and
+4.3.2). The starving devices are sized by eq. 3.16 in `alfscpaprims.tuner`, with L = 0.45 um and
+a unit width of 0.65 um. State k = 8c + f turns on c coarse and f fine devices, and
+`alfscpaprims.encoder` gives both columns of Table 8.1 (the PMOS column is the inverse; the
+printed PMOS fine entry of state 2 disagrees with its own compound code, and the compound code
+is used).
+
+| Stage | Devices |
+|---|---|
+| coarse | baseline and steps 5 : 1 : 1.5 : 2.5 : 5 units, series NMOS 4 um, pull-up PMOS 5 um |
+| first restoring inverter | 3 / 5.5 um |
+| fine | baseline and steps 17 : 1 : 1.13 : 1.28 : 1.46 : 1.68 : 1.96 : 2.32 units, series NMOS 4 um, pull-up PMOS 5 um |
+| output inverter | 5 / 12 um |
+
+The offset that puts state 20 near 50% at tt is set on the starved side (the starving widths and
+the restoring inverters' pull-ups on the tuned edge), and the pull-ups on the untuned edge are
+not weakened for it. `duty_tuner_p` comes from the same generator with the supplies swapped
+and the tuned devices 2.5 times wider. It is characterised only (bench duty_p).
+
+| Port | Description |
+|---|---|
+| IN | LO input |
+| DC0 .. DC3 | coarse thermometer bits, a device is on when its bit is high (low in duty_tuner_p) |
+| DF0 .. DF6 | fine thermometer bits |
+| OUT | to the root of the LO tree |
+| VDD, VSS | supplies; VSS is also the cell's guard ring |
+
+### LO tree
+
+`lo_tree` drives the 64 slices of half A. Its four inverters (input 15/36, first 40/94.5,
+trunk 80/189 and one row inverter of 17.25/37.5 um per core row) sit in a column left of the
+array, outside its guard ring. Inside the array only Metal3 tracks with Metal2 risers run over
+the slices: in each row a one-dimensional H-tree from the row inverter to that row's 8 slices
+of half A, with every leaf at the same wire length within the row. The trunk reaches the 8 row
+inverters by wires of equal length. Half B uses the same cell turned by 180 degrees
+(`lo_tree.b_placement()`), which lands each leaf on a half-B slice and its first leaf on B's
+probe. Even rows have one unit pitch (7.6 um) of Metal3 more than odd rows; the tree bench
+reads that as 0.3 ps between the rows' delays.
+
+| Port | Description |
+|---|---|
+| IN | from the tuner |
+| LEAF0, LEAF8, ..., LEAF56 | the LO net of rows 0 to 7; the leaves of a row are one net, and LEAF0 is the probe's row |
+| VDD, VSS | supplies; VSS is also the guard ring |
+
+### Duty bench
+
+benches/duty.sp simulates the matched pair of extracted tuners, both extracted trees and, per
+path, one extracted switch_slice with its unit capacitor at the probe's leaf. The other 63
+leaves' LO input charge (17.1 fF each at tt) sits at the row ports. LO_A and LO_B are 2.4 GHz
+square waves 60 degrees apart. Both tuners step through the 40 states, 4 LO periods each, and
+`alfscpaprims.measure.duty` takes each state's duty over two whole probe periods, one period
+after the measured latency. It prints duty.error_pct, duty.step_ratio and
+duty.phase_error_deg (the rows duty_trim, tuner_step and phase) with both paths' curves.
+
 ## Layout
 
 | Path | Contents |
@@ -94,6 +161,11 @@ is tests/cases/mos_sampler.spice.
 | alfscpaprims/capacitor_array.py | the cell cap_array |
 | alfscpaprims/switch_slice.py | the cell switch_slice |
 | alfscpaprims/sampler.py | the cell mos_sampler |
+| alfscpaprims/tuner.py | the cells duty_tuner_n and duty_tuner_p, eq. 3.16 |
+| alfscpaprims/lo_tree.py | the cell lo_tree |
+| alfscpaprims/encoder.py | tuner state to the codes of Table 8.1 |
+| alfscpaprims/tuning.py | the step model of eq. 3.15 |
+| alfscpaprims/kpex.py | the second extraction with klayout-pex |
 | alfscpaprims/sizing.py | the thesis equations and the loss model |
 | alfscpaprims/lef.py | LEF abstracts from the drawn layout |
 | alfscpaprims/checks.py | the project's own layout rule check (dummy ring, guard ring) |
@@ -127,5 +199,6 @@ Run the tests and then the sign-off:
 `make layout` builds without signing off, `make check-layout` runs the project's own
 layout rule check on the array, and `make characterize` runs the characterisation benches
 outside CI. Layouts, netlists and sign-off results go to build/.
-Every figure here comes from the netlist that signoff extracts with Magic; the project has no
-second extraction yet.
+Every figure here comes from the netlist that signoff extracts with Magic. `make kpex` also extracts
+switch_slice, duty_tuner_n and lo_tree with klayout-pex (doc/extraction.rst); those netlists are
+not handed to signoff.
