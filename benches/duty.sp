@@ -114,10 +114,12 @@ Cleaf_b5 leaf_b5 vss {8*cleaf}
 Cleaf_b6 leaf_b6 vss {8*cleaf}
 Cleaf_b7 leaf_b7 vss {8*cleaf}
 
-* A 5 ps maximum step: halving it from 10 ps moved no figure at tt by more than a tenth of its
-* margin (step ratio 0.016), but at ff_cold, where a fine step is 0.4 ps, the step ratio read
-* 1.78 at 10 ps, 1.57 at 5 ps and 1.49 at 2.5 ps, so it errs on the high side there.
-.tran 1p {tend} 0 5p
+* Maximum step. Halving it from 10 ps to 5 ps moved no figure at tt by more than a tenth of its
+* margin (step ratio by 0.016, error by 0.004 points, phase by 0.12 degrees). At ff_cold, the
+* only corner at 1.32 V, a fine step is 0.4 ps and the step ratio read 1.78 at 10 ps, 1.57 at
+* 5 ps and 1.49 at 2.5 ps, so that corner runs at 2.5 ps.
+.param maxstep={vdd > 1.3 ? 2.5p : 10p}
+.tran 1p {tend} 0 {maxstep}
 
 .control
 run
