@@ -84,7 +84,7 @@ check-layout: build/gds/cap_array.gds
 	$(PYTHON) -m alfscpaprims.checks --require-array build/gds/cap_array.gds
 
 # characterisation outside CI: the slice, the LO tree, the PMOS-based tuner and the duty bench at
-# every corner, and the duty bench's tuned phase over 20 mismatch samples at tt
+# every corner, and the duty bench's tuned phase over 20 mismatch samples at tt and 10 at ss_hot
 characterize: layout
 	@mkdir -p build/characterize
 	for bench in slice tree duty_p duty; do \
@@ -95,6 +95,8 @@ characterize: layout
 	done
 	signoff sim signoff/scpa6.toml duty --corner tt --samples 20 --out build/characterize/duty_samples \
 		> build/characterize/duty_samples.txt
+	signoff sim signoff/scpa6.toml duty --corner ss_hot --samples 10 --out build/characterize/duty_ss_samples \
+		> build/characterize/duty_ss_samples.txt
 	grep -h "^slice \|^tree \|^duty_p \|^duty " build/characterize/*.txt
 
 signoff: layout

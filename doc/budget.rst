@@ -271,3 +271,79 @@ slices the OUTs of half A and half B read:
 With the resonator replaced by a 0.6 V source on TOP (a one-off edit of the deck at tt and
 2.5 ps, not kept), both halves read 51.70% and the phase error is zero, so the skew comes from the series current, which has opposite signs at the
 edges of the two halves. doc/design_review.rst (case 3.1) takes it up.
+
+Duty bench
+----------
+
+The duty bench simulates two extracted duty_tuner_n (29 transistors each, wire R and C), two
+extracted lo_tree (109 transistors each, wire R and C) and two extracted switch_slice (14
+each): 304 transistors, one per finger, over a 69.8 ns transient (40 states of 4 LO periods).
+Its run time set three choices.
+
+*Fingers.* The first lo_tree had 244 transistors (fingers of 1.25 to 3 um), and a short run
+of the pair read 7.5 s per ns with the tree's capacitance only. Redrawn with fingers of 5.75 to
+10.5 um it had 69, and 109 after it was upsized for edge time.
+
+*Maximum step.* The convergence rule of the row study (halving the step moves no figure by more
+than a tenth of its margin) was applied to one mismatch sample at tt and to ff_cold, on a
+machine running other simulations at the same time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Step
+     - error_pct
+     - step_ratio
+     - phase_error_deg
+     - duty at state 20, %
+     - wall time, s
+   * - tt, sample 1
+     - 10 ps
+     - 0.0681
+     - 1.431
+     - 1.646
+     - 50.25
+     - 236
+   * - tt, sample 1
+     - 5 ps
+     - 0.0636
+     - 1.447
+     - 1.530
+     - 50.34
+     - 363
+   * - ff_cold
+     - 10 ps
+     - 0.0247
+     - 1.775
+     - -0.149
+     - 50.21
+     - not timed
+   * - ff_cold
+     - 5 ps
+     - 0.0247
+     - 1.566
+     - -0.063
+     - 50.22
+     - 370
+   * - ff_cold
+     - 2.5 ps
+     - 0.0281
+     - 1.490
+     - -0.009
+     - 50.23
+     - 572
+
+At tt every figure moved by less than a tenth of its margin between 10 and 5 ps (the step
+ratio by 0.016 of 0.55). At ff_cold, where a fine step is 0.4 ps, the step ratio moved by 0.21
+between 10 and 5 ps and by 0.08 between 5 and 2.5 ps, so the deck takes 10 ps and, at the only
+corner with a 1.32 V supply, 2.5 ps. CI runs the duty rows at tt only, where the samples are
+taken.
+
+*Wire resistance.* With lo_tree extracted without resistance the same tt sample ran in 247 s
+instead of 350 s, but its duty at state 20 moved by 0.3 points, and the tree bench needs the
+wire resistance for its edges, so the tree keeps ``parasitics = "rc"``.
+
+On two cores in CI, the bench takes about 205 s per run with two runs side by side: the 10
+samples of the spec check took 1134 s, and the fault tuner_step_missized runs them again. With
+a 5 ps step a run took about 6 minutes there, which would have put CI over an hour.

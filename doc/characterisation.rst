@@ -107,8 +107,8 @@ LO tree
 The tree bench (``benches/tree.sp``) drives the extracted lo_tree, with wire resistance and
 capacitance, from an ideal 2.4 GHz source with 30 ps ramps, and loads each row port with its 8
 slices' LO input charge (8 x 17.1 fF). It prints the delay from IN to every row port, the skew
-between the rows, and the 10-90% edge of every stage. ``make characterize`` ran it at every
-corner:
+between the rows, and the 10-90% edge of every stage. The runs of ``make characterize``
+(``signoff sim signoff/scpa6.toml tree --corner CORNER --samples 0``) gave:
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,8 @@ Duty tuner pair
 
 The duty bench (``benches/duty.sp``) runs the extracted matched pair with both extracted trees
 and one extracted switch_slice with its unit capacitor per path, and steps both tuners through
-the 40 states. ``make characterize`` ran it at every corner without mismatch:
+the 40 states. The runs of ``make characterize`` at every corner without mismatch
+(``signoff sim signoff/scpa6.toml duty --corner CORNER --samples 0``) gave:
 
 .. list-table::
    :header-rows: 1
@@ -186,54 +187,55 @@ the 40 states. ``make characterize`` ran it at every corner without mismatch:
      - sf
      - fs
    * - duty at state 20, A / B, %
-     - 50.60 / 50.61
-     - 48.55 / 48.56
-     - 50.22 / 50.22
-     - 50.74 / 50.75
-     - 50.39 / 50.40
+     - 50.50 / 50.60
+     - 48.51 / 48.54
+     - 50.23 / 50.23
+     - 50.65 / 50.74
+     - 50.35 / 50.42
    * - tuner range at the probe (path A), %
-     - 48.10 to 53.11
-     - 41.67 to 54.99
-     - 48.74 to 51.74
-     - 48.25 to 53.26
-     - 47.85 to 52.92
+     - 47.98 to 53.03
+     - 41.59 to 54.95
+     - 48.73 to 51.73
+     - 48.14 to 53.21
+     - 47.80 to 52.87
    * - best error (duty.error_pct), points
-     - 0.017
-     - 0.094
-     - 0.026
-     - 0.072
-     - 0.076
+     - 0.015
+     - 0.079
+     - 0.029
+     - 0.071
+     - 0.039
    * - state chosen, A / B
-     - 16 / 16
+     - 15 / 16
      - 25 / 25
      - 18 / 18
-     - 13 / 13
-     - 17 / 17
+     - 16 / 14
+     - 18 / 17
    * - largest step over the mean fine step (duty.step_ratio)
-     - 1.05
-     - 1.14
-     - 1.57
      - 1.10
-     - 1.05
+     - 1.14
+     - 1.49
+     - 1.15
+     - 1.07
    * - phase error after tuning (duty.phase_error_deg), degrees
-     - 0.01
-     - 0.02
-     - -0.06
-     - 0.01
-     - 0.02
+     - 0.30
+     - 0.14
+     - -0.01
+     - 0.23
+     - 0.42
    * - latency LO pin to probe, ps
-     - 370
+     - 371
      - 562
-     - 264
+     - 263
      - 366
      - 377
 
-The ff_cold step ratio depends on the simulator's step, because a fine step there is only
-0.1 points (0.4 ps): it reads 1.78 with a 10 ps maximum step, 1.57 with 5 ps (the bench's) and
-1.49 with 2.5 ps. The other figures moved by less than a tenth of their margins between 10 and
-5 ps at tt. The untuned duty at state 20 is within 1.5 points of 50% at every corner, and the
-ranges cover 50% with at least 1.2 points to spare at each end, and at ss_hot 50% falls
-at state 25 of 39.
+The bench runs with a 10 ps maximum step, and with 2.5 ps at ff_cold, where a fine step is only
+0.1 points (0.4 ps) and the step ratio read 1.78 with 10 ps, 1.57 with 5 ps and 1.49 with 2.5 ps
+(doc/budget.rst). With paths A and B identical, the phase error left at a corner (up to 0.42
+degrees) comes from the two paths landing on neighbouring states and from the 10 ps step; with
+5 ps it read 0.01 to 0.06 degrees. The untuned duty at state 20 is within 1.5 points of 50% at
+every corner, and the ranges cover 50% with at least 1.2 points to spare at each end; at ss_hot
+50% falls at state 25 of 39.
 
 PMOS-based tuner
 ----------------
@@ -241,7 +243,8 @@ PMOS-based tuner
 The duty_p bench (``benches/duty_p.sp``) drives two extracted duty_tuner_p from LO_A and LO_B,
 each into its wire (15 fF) and an inverter of the tree's input size, with the PMOS column of
 Table 8.1 on its gates, and reads the curve at the tuner's output with the same post-script.
-``make characterize`` ran it at every corner:
+The runs of ``make characterize`` (``signoff sim signoff/scpa6.toml duty_p --corner CORNER
+--samples 0``) gave:
 
 .. list-table::
    :header-rows: 1
@@ -286,3 +289,39 @@ Table 8.1 on its gates, and reads the curve at the tuner's output with the same 
 The PMOS-based tuner lowers its output's duty cycle as k rises, by 7.8 points over the 40
 states at tt, so a centre-preserving pair (duty_tuner_n followed by duty_tuner_p) would need the
 PMOS tuner driven from 39 - k to move both edges the same way.
+
+Tuned phase over mismatch
+-------------------------
+
+``make characterize`` also runs the duty bench with 20 mismatch samples at tt
+(``signoff sim signoff/scpa6.toml duty --corner tt --samples 20``) (the row phase
+takes the first 10 of them in every ``signoff run``). The figures per sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 20 samples
+     - first 10
+   * - duty.phase_error_deg, mean / sigma, degrees
+     - 0.49 / 1.64
+     - 0.75 / 1.32
+   * - mean minus and plus 3 sigma, degrees
+     - -4.43 / 5.40
+     - -3.21 / 4.71
+   * - largest duty.error_pct, points
+     - 0.072
+     - 0.072
+   * - largest duty.step_ratio
+     - 1.43
+     - 1.43
+   * - duty at state 20, least / largest over both paths, %
+     - 49.47 / 51.49
+     - 49.47 / 51.49
+
+The samples spread the chosen states from 9 to 23, and the phase error from -3.4 to +3.5
+degrees. The row allows 12 degrees either side of zero for the mean plus and minus 3 sigma.
+
+Ten samples at ss_hot (also in ``make characterize``) read a phase error of 0.44 degrees mean and
+2.06 degrees sigma, so -5.74 to +6.62 degrees for the mean minus and plus 3 sigma, with every
+duty.error_pct at or below 0.173 points and every step ratio at or below 1.16.

@@ -239,8 +239,9 @@ ports), and worked the cases on a model of one path with the kit's models.
        writes one instance per finger, so the L draw averages over a device's fingers in the
        signed-off netlist, which the one-instance model did not. The centre-preserving fallback
        stays the next step if a sampled run at ss_hot shows the spread.
-     - The row phase (10 samples at tt). Samples at ss_hot: not run in CI; see
-       doc/characterisation.rst for what was run.
+     - The row phase (10 samples at tt in CI). Ten samples at ss_hot on the extracted pair in ``make
+       characterize`` read 0.44 degrees mean and 2.06 sigma (-5.74 to +6.62), and 20 samples at tt
+       read 0.49 and 1.64 (doc/characterisation.rst).
    * - 8.2
      - At ss_hot the untuned edge moves with the tuner state, because the tree does not settle
        in the short half of a 40% pulse: 518.8 ps at k = 0, 541.0 ps at k = 39 in the model.

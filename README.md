@@ -150,6 +150,12 @@ square waves 60 degrees apart. Both tuners step through the 40 states, 4 LO peri
 after the measured latency. It prints duty.error_pct, duty.step_ratio and
 duty.phase_error_deg (the rows duty_trim, tuner_step and phase) with both paths' curves.
 
+At the five corners without mismatch the best duty error reads 0.015 to 0.079 points (limit
+0.5) and the largest step 1.07 to 1.49 mean fine steps (limit 2). Over 20 mismatch samples at
+tt the tuned phase error reads 0.49 degrees mean and 1.64 sigma, so -4.4 to +5.4 degrees for
+the mean minus and plus 3 sigma (limit 12). doc/characterisation.rst has every figure and the
+runs that made them, and doc/budget.rst the bench's run time.
+
 ## Layout
 
 | Path | Contents |
