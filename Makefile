@@ -9,8 +9,8 @@ VENV ?= $(HOME)/.venvs/alfscpaprims
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-CELLS := cap_array switch_slice mos_sampler duty_tuner_n duty_tuner_p lo_tree
-SCHEMATICS := cap_array switch_slice duty_tuner_n duty_tuner_p lo_tree
+CELLS := cap_array switch_slice mos_sampler duty_tuner_n duty_tuner_p lo_tree scpa6
+SCHEMATICS := cap_array switch_slice duty_tuner_n duty_tuner_p lo_tree scpa6
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LEFS := build/lef/cap_array.lef
@@ -18,7 +18,7 @@ SOURCES := $(wildcard alfscpaprims/*.py alfscpaprims/*/*.py)
 
 CORNERS := tt ss_hot ff_cold sf fs
 
-.PHONY: all layout signoff test pytest check-layout characterize venv kpex kpex-venv clean
+.PHONY: all layout signoff test pytest check-layout characterize venv kpex kpex-venv clean schematics
 
 all: layout signoff
 
@@ -52,9 +52,18 @@ build/gds/lo_tree.gds: $(SOURCES) | $(VENV)/.installed
 	@mkdir -p $(@D)
 	$(PYTHON) -m alfscpaprims.lo_tree $@
 
+build/gds/scpa6.gds: $(SOURCES) | $(VENV)/.installed
+	@mkdir -p $(@D)
+	$(PYTHON) -m alfscpaprims.scpa6.layout $@
+
 build/netlist/%.spice: xschem/%.sch xschem/*.sym scripts/xschem_netlist.sh
 	@mkdir -p $(@D) $(HOME)/.xschem
 	scripts/xschem_netlist.sh $* $(@D)
+
+# scpa6's schematic and symbol are generated from the unit map and design.py and committed;
+# the build never rewrites them, and a test holds them to the generator
+schematics: | $(VENV)/.installed
+	$(PYTHON) -m alfscpaprims.scpa6.schematic xschem
 
 build/lef/%.lef: build/gds/%.gds $(SOURCES) | $(VENV)/.installed
 	@mkdir -p $(@D)
@@ -80,14 +89,15 @@ build/kpex/%.spice: build/gds/%.gds build/netlist/%.spice alfscpaprims/kpex.py |
 	$(PYTHON) -m alfscpaprims.kpex extract $* --gds $< --schematic build/netlist/$*.spice \
 		--kpex $(KPEX_VENV)/bin/kpex --work build/kpex/$* -o $@
 
-check-layout: build/gds/cap_array.gds
-	$(PYTHON) -m alfscpaprims.checks --require-array build/gds/cap_array.gds
+check-layout: build/gds/cap_array.gds build/gds/scpa6.gds
+	$(PYTHON) -m alfscpaprims.checks --require-array build/gds/cap_array.gds build/gds/scpa6.gds
 
-# characterisation outside CI: the slice, the LO tree, the PMOS-based tuner and the duty bench at
-# every corner, and the duty bench's tuned phase over 20 mismatch samples at tt and 10 at ss_hot
+# characterisation outside CI: the slice, the LO tree, the slice's supply current, the PMOS-based
+# tuner and the duty bench at every corner, the duty bench's tuned phase over 20 mismatch
+# samples at tt and 10 at ss_hot, and the whole block at full code at tt and ss_hot
 characterize: layout
 	@mkdir -p build/characterize
-	for bench in slice tree duty_p duty; do \
+	for bench in slice tree supply duty_p duty; do \
 		for corner in $(CORNERS); do \
 			signoff sim signoff/scpa6.toml $$bench --corner $$corner --samples 0 \
 				--out build/characterize/$${bench}_$$corner > build/characterize/$${bench}_$$corner.txt || exit 1; \
@@ -97,7 +107,11 @@ characterize: layout
 		> build/characterize/duty_samples.txt
 	signoff sim signoff/scpa6.toml duty --corner ss_hot --samples 10 --out build/characterize/duty_ss_samples \
 		> build/characterize/duty_ss_samples.txt
-	grep -h "^slice \|^tree \|^duty_p \|^duty " build/characterize/*.txt
+	for corner in tt ss_hot; do \
+		signoff sim signoff/scpa6.toml block --corner $$corner --samples 0 \
+			--out build/characterize/block_$$corner > build/characterize/block_$$corner.txt || exit 1; \
+	done
+	grep -h "^slice \|^tree \|^supply \|^duty_p \|^duty \|^block " build/characterize/*.txt
 
 signoff: layout
 	signoff run signoff/scpa6.toml

@@ -123,7 +123,9 @@ def draw_switch_slice(layout, name="switch_slice", geometry=None):
 
     # supply ties and rails
     tie = geometry.tie_height
-    tap(cell, layout, "p", 0.3, 0.12, width - 0.3, 0.12 + tie)
+    # the p+ tie starts 0.02 um higher than its rail, which keeps NW.f to the well of the
+    # slice below it in the array
+    tap(cell, layout, "p", 0.3, 0.14, width - 0.3, 0.12 + tie)
     box(cell, layout, "Metal1", 0, 0, width, 0.6)
     vdd_tie = snap(height - RULES["NW.e"] - tie)
     tap(cell, layout, "n", 0.3, vdd_tie, width - 0.3, vdd_tie + tie, well=False)
@@ -182,9 +184,10 @@ def draw_switch_slice(layout, name="switch_slice", geometry=None):
     _gate_contact(cell, layout, drive_x, snap((bar[0] + bar[1]) / 2))
 
     # drive: the NMOS drain climbs on Metal2 to the PMOS drains' bar, which reaches the drive
-    # line down to the bar contact
+    # line down to the bar contact. The bar stays low in the PMOS row, because the array's
+    # bottom-plate landing sits just above the slice's upper Metal2 bar, and only OUT may meet it.
     n_via = snap(n_bottom + geometry.n_height / 2)
-    p_tab = snap(p_bottom + 0.65 * (p_top - p_bottom))
+    p_tab = snap(p_bottom + 0.35 * (p_top - p_bottom))
     line_half = 0.13
     box(cell, layout, "Metal1", drive_x - line_half, snap((bar[0] + bar[1]) / 2) - 0.15,
         drive_x + line_half, p_tab + VIA / 2 + RULES["V1.c1"])
@@ -198,7 +201,7 @@ def draw_switch_slice(layout, name="switch_slice", geometry=None):
         nand_n.columns[2] + half, p_tab)
 
     # OUT: inverter drains joined on Metal2
-    out_y = snap(p_bottom + 0.35 * (p_top - p_bottom))
+    out_y = snap(p_bottom + 0.65 * (p_top - p_bottom))
     drains = [inv_p.columns[index] for index in range(1, len(inv_p.columns), 2)]
     for x in drains:
         _via1(cell, layout, x, out_y)

@@ -121,6 +121,15 @@ Cleaf_b7 leaf_b7 vss {8*cleaf}
 .param maxstep={vdd > 1.3 ? 2.5p : 10p}
 .tran 1p {tend} 0 {maxstep}
 
+* Run time. Only what wrdata writes is saved, because ngspice otherwise keeps every node of the
+* extracted cells (450 MB at ff_cold). A vector added to wrdata must be added here too. KLU
+* replaces Sparse 1.3. On the same extracted netlists the two together left every figure
+* unchanged to six digits at tt and ff_cold and cut the CPU time of a run by about 30%. With
+* KLU, gmin stepping sometimes warns of a singular matrix and then completes.
+.save v(lo_a) v(lo_b) v(probe_a) v(probe_b) v(vdd)
++ v(dc0) v(dc1) v(dc2) v(dc3) v(df0) v(df1) v(df2) v(df3) v(df4) v(df5) v(df6)
+.options klu
+
 .control
 run
 set wr_vecnames

@@ -109,6 +109,11 @@ Xload_bp load_b probe_b vdd vdd sg13_lv_pmos w={load_p_w} l=0.13u ng=4
 
 .tran 1p {tend} 0 5p
 
+* Only what wrdata writes is saved, as in the duty bench. This bench stays on Sparse 1.3,
+* because with KLU the operating point did not converge (gmin and source stepping failed).
+.save v(lo_a) v(lo_b) v(probe_a) v(probe_b) v(vdd)
++ v(dc0) v(dc1) v(dc2) v(dc3) v(df0) v(df1) v(df2) v(df3) v(df4) v(df5) v(df6)
+
 .control
 run
 set wr_vecnames

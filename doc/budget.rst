@@ -277,7 +277,7 @@ Duty bench
 
 The duty bench simulates two extracted duty_tuner_n (29 transistors each, wire R and C), two
 extracted lo_tree (109 transistors each, wire R and C) and two extracted switch_slice (14
-each): 304 transistors, one per finger, over a 69.8 ns transient (40 states of 4 LO periods).
+each): 304 transistors, one per finger, over a 68.4 ns transient (40 states of 4 LO periods).
 Its run time set three choices.
 
 *Fingers.* The first lo_tree had 244 transistors (fingers of 1.25 to 3 um), and a short run
@@ -347,3 +347,145 @@ wire resistance for its edges, so the tree keeps ``parasitics = "rc"``.
 On two cores in CI, the bench takes about 205 s per run with two runs side by side: the 10
 samples of the spec check took 1134 s, and the fault tuner_step_missized runs them again. With
 a 5 ps step a run took about 6 minutes there, which would have put CI over an hour.
+
+*Saved vectors and KLU.* ngspice keeps every node of the extracted cells unless told otherwise
+(186 MB at tt, 450 MB at ff_cold). The deck now saves only the vectors that wrdata writes and
+solves with KLU instead of Sparse 1.3. On one saved deck and netlist, run one after the other on
+one core with one thread, both changes together left every printed figure unchanged to all six
+digits, at tt (sample 1) and at ff_cold, and cut the CPU time of a run from 236 s to 137 to 148 s
+at tt and from 545 s to 378 s at ff_cold. KLU alone took the matrix factoring from about 55 s to
+19 s, and the save alone took 31 s off at tt. The device evaluation of the 304 PSP transistors,
+about 110 to 130 s, is what remains. With KLU the operating point now and then warns of a singular
+matrix during gmin stepping and then completes. duty_p keeps Sparse 1.3, because its operating
+point did not converge with KLU, and takes only the save.
+
+Note that each signoff call extracts lo_tree afresh, and which piece of a leaf net a transistor
+lands on can differ between two extractions. On the same deck that moved error_pct by up to
+0.0024 and the duty at state 20 by 0.002 points, so comparisons of decks must share one
+extraction, as the runs above did.
+
+The whole block
+---------------
+
+*Checks.* With scpa6 in the library, ``signoff run signoff/scpa6.toml --only
+lock,drc,lvs,pex,lef,rebuilt`` took 88 s on two cores (``taskset -c 0,1``): drc 53 s, lvs 37 s
+and pex 86 s side by side, with scpa6 still extracted with wire resistance at that time. Magic
+extracts scpa6 in 17 s with capacitance only and in 56 s with wire resistance, which gives
+2392 devices, about 5000 capacitors and, with resistance, about 19600 resistors. ``make
+check-layout`` on cap_array and scpa6 takes 4 s.
+
+*Simulation.* The block bench (``benches/block.sp``, 7.28 ns, full code) on the extracted scpa6,
+one ngspice thread per run, each run pinned to its own core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extraction, corner, maximum step
+     - Time points
+     - Transient, s
+     - s per ns
+     - Memory, MB
+   * - capacitance only, tt, 10 ps (signoff sim)
+     - 1158
+     - 181.5
+     - 24.9
+     - 203
+   * - capacitance only, ss_hot, 10 ps (signoff sim)
+     - 1154
+     - 175.5
+     - 24.1
+     - 203
+   * - capacitance only, tt, 10 ps (by hand)
+     - 1156
+     - 131 CPU
+     - 18.0
+     - 189
+   * - capacitance only, tt, 5 ps (by hand)
+     - 1886
+     - 179 CPU
+     - 24.6
+     - 189
+   * - capacitance only, tt, 2.5 ps (by hand)
+     - 3353
+     - 274 CPU
+     - 37.6
+     - 190
+   * - capacitance only, tt, 1.25 ps (by hand)
+     - 6254
+     - 577 CPU
+     - 79
+     - 191
+   * - wire resistance too, tt, 10 ps (signoff sim, and by hand)
+     - not finished
+     - over 1800, and over 2880 CPU by hand
+     - over 390
+     - 266
+
+The signoff runs are of the block as committed (``signoff sim signoff/scpa6.toml block --corner
+CORNER --samples 0``) and their times are ngspice's transient times, which are wall times, on a
+machine running other simulations. The runs by hand took one earlier extraction without the
+decap fields, one after another, and their times are CPU times. The run with wire resistance
+stopped at signoff's 30 minutes, and a run of the same netlist by hand had used more than 48
+minutes of CPU without finishing, so the block is signed off with capacitance only and the wire
+resistance of the supply grid is taken up by ``alfscpaprims.supply`` (doc/scpa6.rst). Loading the
+devices takes 79% of the transient and factoring the matrix 12%.
+
+The fundamental moved from 371.6 mV at 10 ps to 373.2, 373.5 and 373.6 mV at 5, 2.5 and 1.25 ps.
+A tenth of 0.5 LSB of the full-code amplitude is 0.29 mV, so 2.5 ps is the largest step that
+passes the convergence rule for the absolute fundamental. DNL and INL are differences between
+codes of one transient, so the amam bench must run the rule on them rather than on the
+fundamental before it takes a step.
+
+*Projection for CI.* After this issue CI holds the build and tests (about 4 minutes with the new
+checks), the duty rows' ten samples at tt two at a time (about 830 s with the saved vectors and
+KLU) and the fault tuner_step_missized, which runs the same ten samples one at a time (about
+1450 s), about 42 minutes in all, to be confirmed by the CI run of this issue. signoff takes a
+row's mismatch samples at the typical corner, so dnl and inl run their 5 samples and hd3 its 3,
+and a fault re-runs its row's samples one at a time. At 24.9 s per ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Transient per run
+     - Runs
+     - Minutes on two cores
+   * - amam, codes 0, 31, 32, 63 in three sweeps, 5 cycles after a step of 31 LSB, 3 after one of
+       1 LSB, 2 cycles measured, the first code started at its steady state
+     - 30 ns (747 s)
+     - 5, two at a time
+     - 37
+   * - fault msb_unit_dropped, re-running dnl
+     - 30 ns
+     - 5, one at a time
+     - 62
+   * - hd3, four tuner states per path, full code and code 32 with 5 cycles of settling and 8 of FFT
+     - 17 ns (423 s)
+     - 3, two at a time
+     - 14
+   * - fault tuner_missized, re-running hd3
+     - 17 ns
+     - 3, one at a time
+     - 21
+   * - total of the new benches
+     -
+     -
+     - 134
+
+That is about three times the hour on top of the present 42 minutes, so no short form of the
+benches alone brings CI under 45 minutes. Each lever below was measured or can be counted, and
+each keeps every listed fault in reach, because it keeps the codes 31 and 32 of the half-A sweep
+(msb_unit_dropped reads -1.0 LSB there) and the full-code FFT after retuning (tuner_missized):
+
+- one measured cycle per code instead of two: 20% off the amam runs, with the settling of finding
+  5 kept;
+- KLU in the block bench: factoring is 12% of the transient, so about 8% off;
+- the slice drawn with 7 transistors instead of 14 (one finger for the inverter NMOS, two for its
+  PMOS and one per NAND device): the slices hold 1792 of the block's devices and loading the
+  devices takes 79% of the time, so about 35% off every block run.
+
+Together these leave about 0.48 of the table, 65 minutes for the new benches, still over. The
+remaining budget has to come from the runs themselves, for example an amam bench whose three
+sweeps run as three ngspice processes side by side in a command bench, which halves the faults'
+one-at-a-time re-runs on two cores, or a cheaper duty fault. The amam issue must choose among
+these before it adds a bench to CI.

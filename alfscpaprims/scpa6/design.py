@@ -66,3 +66,28 @@ TUNER_OUT_P_W = 12.0
 TUNER_P_SCALE = 2.5
 TUNER_P_COARSE_N_W = 2.0             # untuned pull-down of the coarse stage
 TUNER_P_FINE_N_W = 2.4
+
+# SCPA6 assembly, um. The supply grid is Metal1 row rails (the slices' own rails, joined
+# across the column gaps), a Metal2 strap on every column boundary (VDD on even boundaries,
+# VSS on odd ones) and a VDD and a VSS Metal3 collector under each of the bottom and top
+# dummy rows.
+STRAP_W = 1.4
+STRAP_RIGHT = 0.1                    # right edge of a strap, from its column boundary
+COLLECTOR_W = 3.0
+
+# code enables: Metal3 tracks in the band under each core row, Metal4 buses in the left dummy column
+ENABLE_PITCH = 0.41
+ENABLE_X = 1.15                      # the enable riser, from the slice's left edge
+
+# NMOS decoupling under every unit of the bottom and top dummy rows, and the same device in the
+# free corners of the block: gate on VDD, drain, source and bulk on VSS
+DECAP_W = 12.0                       # total over the fingers
+DECAP_L = 1.2
+DECAP_FINGERS = 4
+DECAP_ROW_COUNT = 36
+DECAP_FILL = ((5, 3), (4, 3), (4, 4))   # columns and rows of the three fields: left, middle, right
+DECAP_COUNT = DECAP_ROW_COUNT + sum(columns * rows for columns, rows in DECAP_FILL)
+DECAP_PITCH_Y = 5.6
+
+# tuner pair below the array, in one guard ring
+TUNER_GAP = 4.0

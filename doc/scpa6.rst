@@ -1,0 +1,252 @@
+SCPA6, the assembled block
+==========================
+
+The cell ``scpa6`` holds the whole of release 1: cap_array with a switch slice under each of its
+128 units, the LO tree of half A and its copy turned by 180 degrees for half B, the matched pair
+of duty_tuner_n, the code enables, the supply grid and the decoupling. ``alfscpaprims.scpa6.layout``
+draws it from the cells that sign-off also judges on their own, and signoff judges it whole (drc,
+lvs with pins and device sizes, pex with wire resistance).
+
+Floorplan
+---------
+
+.. figure:: scpa6_floorplan.png
+
+   The layout of scpa6 as built by ``make layout``, drawn from build/gds/scpa6.gds by
+   ``python -m alfscpaprims.scpa6.floorplan`` (Activ, poly, Metal1 to Metal4 and NWell). The MIM and
+   the top metals are left out so that the slices show.
+
+The array of 18 x 10 unit cells (the core and its dummy ring) fills the middle. Each core unit
+cell carries its slice under the MIM, and the slice's OUT joins the unit's bottom-plate landing
+on Metal2. Tree A's buffer column stands left of the array and tree B's, turned, right of it.
+Their Metal3 tracks run over the slices, those of tree A above each row's LO line and those of
+tree B below it. The tuner pair sits below the array inside its own p+ ring. Tuner A's output
+rises between the tuners, runs left under the array and up to tree A's input, while tuner B's runs
+right and up to tree B's input. Both routes are 0.4 um of Metal4 and 140.0 um long, because the
+pair's position is solved for equal lengths (``layout.tuner_placement``). The LO inputs come up
+from the bottom edge to the tuners by routes of the same shape, and the tuners' code bits run
+straight down to their pins.
+
+The block measures 211.8 x 109.3 um with its pins, 23161 um2 (figure ``scpa6.area_um2`` of the
+sign-off run), inside the 40000 um2 of the stretch row.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer and place
+   * - LO_A, LO_B
+     - input
+     - Metal2, bottom edge, left of each tuner
+   * - B[5:0]
+     - input
+     - Metal2, bottom edge, under the left dummy column
+   * - DCA[3:0], DFA[6:0], DCB[3:0], DFB[6:0]
+     - input
+     - Metal2, bottom edge, under each tuner
+   * - TOP
+     - output
+     - TopMetal2 bar along the top of the array
+   * - PROBE_A, PROBE_B
+     - output
+     - Metal2, on the landing of each probe unit (core column 0, row 0 and column 15, row 7)
+   * - VDD, VSS
+     - supply
+     - Metal3, the four collectors under the bottom and top dummy rows, along their length
+
+Enables
+-------
+
+Under each core row lies a band of six Metal3 tracks, one per code bit, between the landings of
+the row below and tree B's lowest track. A Metal2 riser 1.15 um inside each slice's left edge drops
+from the slice's EN to its bit's track. The tracks start at six Metal4 buses in the left dummy
+column, which run down past the array's guard ring and turn to Metal2 for the pins. The buses
+stand 0.62 um apart, wider than the tracks, because Magic merges via cuts at the minimum space
+into one contact and would join neighbouring bits where a track meets its bus. The probe slices
+take EN from their own VDD rail through a Metal1 tie in the gap left of the slice.
+
+Supply grid
+-----------
+
+Each slice has a Metal1 VSS rail along its bottom and a Metal1 VDD rail near its top, 0.6 um tall.
+In scpa6 Metal1 jumpers join them across the 1.17 um gaps, so that each core row has one VSS and
+one VDD rail along the whole array. A Metal2 strap 1.4 um wide runs up every column boundary,
+VDD on even boundaries and VSS on odd ones, and drops onto its own rail in every row through
+three Via1 cuts. The straps end on four Metal3 collectors, 3 um wide, a VSS and a VDD one under
+each of the bottom and top dummy rows, which pick up every strap of their net with 21 Via2 cuts.
+The VSS straps also land on the array's guard ring. The pins VDD and VSS cover the four
+collectors along their whole length, so the grid expects the supply to be fed along them from
+above. A collector is 5.8 Ohm from end to end at ss_hot, and a feed at one point would read
+several times the drops below.
+
+Peak current
+~~~~~~~~~~~~
+
+The supply bench (``benches/supply.sp``) runs the extracted switch_slice at full code: one slice
+of half A and one of half B drive their units onto a common TOP that carries the design's
+resonator scaled from 126 units to 2, so that both carry their share of the series current, and
+a third drives a probe unit. The design case has all 128 slices switching on one edge, the coded
+ones at the worse half's figure, as if the peaks of both halves lined up. The runs
+``signoff sim signoff/scpa6.toml supply --corner tt`` and ``--corner ss_hot`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - peak from VDD, slice of half A / half B / probe, mA
+     - 0.997 / 1.511 / 1.633
+     - 0.795 / 0.962 / 0.958
+   * - all 128 slices on one edge, peak from VDD / into VSS, mA
+     - 193.7 / 183.4
+     - 123.1 / 131.3
+   * - all 128 slices on one edge, charge from VDD / into VSS, pC
+     - 14.77 / 14.69
+     - 12.02 / 12.36
+
+The edge charge of a coded slice includes the series current that flows during its edge, which
+is small at half A's edge and large at half B's, so a half-B slice reads four times the charge of
+a half-A slice. The trees and tuners draw from the same collectors and are not included.
+
+IR drop
+~~~~~~~
+
+``alfscpaprims.supply`` solves the grid as a resistor network: the rails cut at every strap and
+inverter source, the straps at every rail and collector, the collectors at every strap, with each
+slice's peak current split over its inverter's sources. The resistances are the kit's worst case
+at ss_hot, the maximum sheet resistance and minimum line width of the process specification
+(section 2.13) carried from 27 C to 125 C with its temperature coefficient, and 20 Ohm per via cut
+(section 2.14). ``python -m alfscpaprims.supply`` on the ss_hot run of the supply bench gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply enters at
+     - VDD worst, mV
+     - VSS worst, mV
+     - PROBE_B slice, VDD / VSS, mV
+   * - all four collectors (the pins)
+     - 36.6 (column 8, row 3)
+     - 43.1 (column 15, row 4)
+     - 21.7 / 31.5
+   * - the bottom collectors only
+     - 86.9 (column 8, row 7)
+     - 95.1 (column 15, row 7)
+     - 83.3 / 95.1
+
+Two thirds of the drop is in the Metal2 straps, and the Via2 and Via1 arrays add most of the rest.
+The same grid with the tt currents reads 57.5 mV on VDD and 60.2 mV on VSS, a bound, since it pairs
+tt currents with ss_hot resistances. These are static drops at the peak. The decoupling and the
+wells soften them over an edge.
+
+The model was compared with Magic's extraction with wire resistance at one point, the rails of the
+PROBE_B slice (column 15, row 7), with the same currents at the same sources and the collectors held
+at 0 V. Magic uses the kit's typical sheet values at 27 C (Metal1 110 mOhm/sq, Metal2 and Metal3 88,
+9 Ohm per via cut), so the model was run with the same values (``Grid(temperature=27,
+sheet="typical")``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted, Ohm / mV
+     - Model, Ohm / mV
+   * - VDD rail
+     - 2.086 / 10.50
+     - 2.109 / 10.40
+   * - VSS rail
+     - 3.056 / 15.04
+     - 3.222 / 15.69
+
+They agree within 1% on VDD and 5% on VSS. The extracted VSS is a little lower, because every VSS
+strap also lands on the array's guard ring, which the model leaves out. At the transistors' own
+source terminals the extraction reads 4.81 and 6.05 Ohm, more than twice as much, because the
+source reaches the rail through its contacts and a Metal1 strip that only the slice's own current
+uses (0.9 and 1.3 mV at 27 C). The comparison read the extraction ``flat.res.ext`` of
+``signoff extract`` with ``parasitics = "rc"`` set on the scpa6 cell, with ``python -m
+alfscpaprims.supply RUN.LOG --res-ext flat.res.ext --net VDD=label35x --net VSS=label0x`` (Magic
+named the two nets after their labels' numbers). That extraction was made before the decap
+fields below were added, while the pins still sat at the left end of the bottom collectors. The
+rails, straps and collectors are drawn as they are now, except that the bottom VDD collector now
+runs on to the right-hand decap field.
+
+Decoupling
+~~~~~~~~~~
+
+Every unit of the bottom and top dummy rows has an NMOS decap under it (W = 12 um, L = 1.2 um,
+4 fingers, gate on VDD), and three fields of the same device fill the free corners of the block
+left of, between and right of the tuners: 79 decaps in all. An AC run of one decap in the supply
+bench reads 182.6 fF at tt and 172.0 fF at ss_hot, so the block holds 14.4 pF at tt and 13.6 pF at
+ss_hot between VDD and VSS.
+
+That is far from enough to carry an edge alone. The design case's charge per edge on the decaps
+alone would pull VDD down by 1.02 V at tt and 0.89 V at ss_hot, and a droop of 5% would need about
+246 pF at tt, roughly 19000 um2 of gate, which is most of the block's area again. The block
+therefore relies on decoupling outside it, on the supply network and the package, for the edge
+charge, and the figure above states how far the inside falls short.
+
+First run at full code
+----------------------
+
+The block bench (``benches/block.sp``) drives the extracted scpa6 at full code (B = 63) with both
+tuners at the states that the duty bench chose at tt (A 15, B 16), LO_A and LO_B at 2.4 GHz with
+30 ps ramps and 60 degrees apart, and the series resonator of the design point from TOP to VSS as
+the bench-only load (R_L 4 Ohm, L 0.796 nH, R_ind 1.200 Ohm, from ``alfscpaprims.sizing``).
+``alfscpaprims.measure.block`` waits six periods after the first probe edge and takes every figure
+over the next eight whole LO cycles. The fundamental is the exact Fourier integral of the voltage
+across R_L. The run ``signoff sim signoff/scpa6.toml block --corner tt --samples 0`` (capacitance-only
+extraction, 10 ps maximum step) gave the first column below. The second comes from a run by hand
+of the same deck with a 2.5 ps step on an earlier extraction, made before the decap fields were
+added, which read 371.6 mV at 10 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 10 ps
+     - tt, 2.5 ps, earlier extraction
+   * - fundamental across R_L (block.fundamental_mv), mV
+     - 373.0
+     - 373.5
+   * - output power (block.pout_dbm), dBm
+     - 12.40
+     - 12.42
+   * - duty at PROBE_A / PROBE_B, %
+     - 50.99 / 50.94
+     - 51.10 / 51.00
+   * - A-B phase at the probes less 60 degrees, degrees
+     - -0.35
+     - -0.29
+   * - duty at the LSB units' bottom plates, A / B, %
+     - 50.22 / 51.09
+     - 50.30 / 51.09
+   * - A-B phase at the LSB units' bottom plates less 60 degrees, degrees
+     - 12.8
+     - 12.8
+   * - supply current from VDD, mean / peak, mA
+     - 73.1 / 139.9
+     - 72.9 / 140.4
+   * - HD3 at the load, dBc (for information)
+     - -34.8
+     - -34.4
+
+The model of ``alfscpaprims.sizing`` puts 411.2 mV across R_L at full code (13.25 dBm), so the
+block reaches 90.7% of it at 10 ps and 90.8% at 2.5 ps, 0.8 dB less. Most of the difference
+is the A-B phase at the coded units' bottom plates. The probes sit at 60 degrees after tuning,
+but the coded units of half B carry the series current on their edges and those of half A do not,
+so their bottom plates sit 12.8 degrees further apart (design review, case 3.1). The sum of two
+square waves at 72.8 degrees instead of 60 has a fundamental cos(36.4) / cos(30) = 0.930 of the
+nominal one, 7.1% less. The remaining 2.4% is the finite edges of the bottom plates and the
+slices' resistance beyond the model's R_sw. ``tests/test_block.py`` holds the report of the 10 ps
+run (``tests/cases/block_tt.txt``) to between 85% and 95% of the model, which catches a factor of
+two either way.
+
+The probes read about 51.0% rather than the duty bench's 50.0% at the same states. The duty bench
+leaves out the other slices' edges on the shared supply, the swing of TOP and the block's own
+wiring, and this run does not separate them. The duty rows stay on the duty bench, which the
+specification names, and the hd3 bench will retune on the block itself.

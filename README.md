@@ -156,6 +156,46 @@ tt the tuned phase error reads 0.49 degrees mean and 1.64 sigma, so -4.4 to +5.4
 the mean minus and plus 3 sigma (limit 12). doc/characterisation.rst has every figure and the
 runs that made them, and doc/budget.rst the bench's run time.
 
+## The block scpa6
+
+The cell `scpa6` is release 1, drawn by `alfscpaprims.scpa6.layout` from the cells above. Each of
+the 16 x 8 unit cells of cap_array holds its own switch slice under its MIM, the probe units
+included. Tree A sits left of the array and its copy turned by 180 degrees right of it, so that
+every leaf lands on exactly one slice of its half. The two duty_tuner_n sit side by side below
+the array, in the same orientation and one guard ring, and their outputs reach the two trees by
+Metal4 routes of the same length (140 um). The LO inputs reach the tuners by routes of the same
+shape. A p+ guard ring on VSS surrounds the block, which covers 23161 um2 with its pins.
+
+At full code at tt, with the tuners at the duty bench's states, the extracted block puts 373 mV
+of fundamental across the 4 Ohm load (12.4 dBm), 91% of what `alfscpaprims.sizing` predicts.
+The supply grid drops at most 43 mV at the ss_hot peak of all 128 slices, and 79 NMOS decaps
+hold 14.4 pF between VDD and VSS. doc/scpa6.rst has the floorplan and these figures with the runs
+that made them, and doc/budget.rst the block's simulation cost.
+
+| Port | Direction | Description |
+|---|---|---|
+| LO_A, LO_B | input | LO of half A, and of half B 60 degrees later, Metal2 at the bottom edge |
+| B[5:0] | input | amplitude code, static; the 2^k units of bit k of each half follow B[k] |
+| DCA[3:0], DFA[6:0] | input | coarse and fine thermometer code of tuner A (a device is on when its bit is high) |
+| DCB[3:0], DFB[6:0] | input | the same for tuner B |
+| TOP | output | common top plate, TopMetal2 at the top edge of the array |
+| PROBE_A, PROBE_B | output | bottom plate of each probe unit, Metal2 at its landing |
+| VDD, VSS | supply | the four Metal3 collectors under the bottom and top dummy rows |
+
+The code enables run on Metal3, one track per bit in the band under each core row, and come in on
+Metal4 buses in the left dummy column, so that Metal4 stays free over the slices. The supply grid
+joins the slices' Metal1 rails across the column gaps and picks them up with a Metal2 strap on
+every column boundary (VDD and VSS alternately), which ends on the collectors. Each unit of the
+bottom and top dummy rows has an NMOS decoupling capacitor under it, and three fields of the same
+device fill the free corners beside the tuners.
+
+Inside scpa6 the bottom-plate nets keep the names of the cap_array pins, so B0 and B5[26] are
+plates of half B, while B[0] and B[5] are code inputs.
+
+The schematic `xschem/scpa6.sch` and its symbol are written by `alfscpaprims.scpa6.schematic`
+(`make schematics`) from the unit map and the design table, and a test holds the committed files to
+the generator.
+
 ## Layout
 
 | Path | Contents |
@@ -177,6 +217,10 @@ runs that made them, and doc/budget.rst the bench's run time.
 | alfscpaprims/checks.py | the project's own layout rule check (dummy ring, guard ring) |
 | alfscpaprims/measure/ | post-processing of bench output |
 | alfscpaprims/scpa6/design.py | the design point of SCPA6 |
+| alfscpaprims/scpa6/layout.py | the cell scpa6 |
+| alfscpaprims/scpa6/schematic.py | the xschem schematic and symbol of scpa6 |
+| alfscpaprims/scpa6/floorplan.py | the floorplan picture of doc/scpa6.rst |
+| alfscpaprims/supply.py | the supply grid's IR drop |
 | xschem/ | schematics and symbols |
 | benches/ | ngspice benches |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
@@ -203,8 +247,8 @@ Run the tests and then the sign-off:
     make test
 
 `make layout` builds without signing off, `make check-layout` runs the project's own
-layout rule check on the array, and `make characterize` runs the characterisation benches
-outside CI. Layouts, netlists and sign-off results go to build/.
+layout rule check on cap_array and scpa6, and `make characterize` runs the characterisation
+benches outside CI. Layouts, netlists and sign-off results go to build/.
 Every figure here comes from the netlist that signoff extracts with Magic. `make kpex` also extracts
 switch_slice, duty_tuner_n and lo_tree with klayout-pex (doc/extraction.rst); those netlists are
 not handed to signoff.
