@@ -357,7 +357,9 @@ at tt and from 545 s to 378 s at ff_cold. KLU alone took the matrix factoring fr
 19 s, and the save alone took 31 s off at tt. The device evaluation of the 304 PSP transistors,
 about 110 to 130 s, is what remains. With KLU the operating point now and then warns of a singular
 matrix during gmin stepping and then completes. duty_p keeps Sparse 1.3, because its operating
-point did not converge with KLU, and takes only the save.
+point did not converge with KLU, and takes only the save. In CI on two cores the gain was smaller
+than on one idle core: the duty rows' spec stage took 1024 s (1134 to 1200 s before) and the
+fault tuner_step_missized 1916 s with the four quick faults (2240 to 2311 s before).
 
 Note that each signoff call extracts lo_tree afresh, and which piece of a leaf net a transistor
 lands on can differ between two extractions. On the same deck that moved error_pct by up to
@@ -436,10 +438,11 @@ passes the convergence rule for the absolute fundamental. DNL and INL are differ
 codes of one transient, so the amam bench must run the rule on them rather than on the
 fundamental before it takes a step.
 
-*Projection for CI.* After this issue CI holds the build and tests (about 4 minutes with the new
-checks), the duty rows' ten samples at tt two at a time (about 830 s with the saved vectors and
-KLU) and the fault tuner_step_missized, which runs the same ten samples one at a time (about
-1450 s), about 42 minutes in all, to be confirmed by the CI run of this issue. signoff takes a
+*Projection for CI.* The CI run of this issue (``.ci/run`` on a fresh clone with an empty HOME,
+``taskset -c 0,1``) took 50 min 0 s: the build and tests about 4 minutes, drc, lvs and pex 54, 42
+and 45 s side by side, the spec stage 1024 s (the weights bench and the duty rows' ten samples at
+tt two at a time, with the saved vectors and KLU) and the faults 1916 s (tuner_step_missized runs
+the same ten samples one at a time, and the four others take about a minute). signoff takes a
 row's mismatch samples at the typical corner, so dnl and inl run their 5 samples and hd3 its 3,
 and a fault re-runs its row's samples one at a time. At 24.9 s per ns:
 
@@ -472,7 +475,7 @@ and a fault re-runs its row's samples one at a time. At 24.9 s per ns:
      -
      - 134
 
-That is about three times the hour on top of the present 42 minutes, so no short form of the
+That is more than twice the hour on top of the present 50 minutes, so no short form of the
 benches alone brings CI under 45 minutes. Each lever below was measured or can be counted, and
 each keeps every listed fault in reach, because it keeps the codes 31 and 32 of the half-A sweep
 (msb_unit_dropped reads -1.0 LSB there) and the full-code FFT after retuning (tuner_missized):

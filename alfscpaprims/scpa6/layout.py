@@ -14,9 +14,9 @@ import klayout.db as db
 
 from .. import centroid, lo_tree, tech
 from ..capacitor_array import ArrayGeometry, draw_cap_array, landing_centre
-from ..devices import Mos, box, contact_column, draw_mos, pin, via_stack
+from ..devices import CUTS, Mos, box, draw_mos, pin, via_array, via_stack
 from ..guard_ring import substrate_ring
-from ..switch_slice import draw_switch_slice, default_geometry as slice_geometry
+from ..switch_slice import draw_switch_slice
 from ..tech import RULES, snap, um
 from ..tuner import draw_tuner
 from . import design
@@ -85,7 +85,6 @@ def _strip(cell, layout, metal, x1, y1, x2, y2, half=WIRE / 2):
 
 def _via_fill(cell, layout, via, x1, y1, x2, y2):
     """An array of cuts of one via level inside a box that both metals already cover."""
-    from ..devices import CUTS, via_array
     size_rule, space_rule, enclosure_rule, array_rule = CUTS[via]
     via_array(cell, layout, via, x1, y1, x2, y2, RULES[size_rule], RULES[space_rule], RULES[enclosure_rule],
               RULES[array_rule] if array_rule else None)
