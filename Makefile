@@ -20,7 +20,13 @@ CORNERS := tt ss_hot ff_cold sf fs
 
 .PHONY: all layout signoff test pytest check-layout characterize venv kpex kpex-venv clean schematics
 
-all: layout signoff
+# klayout-pex takes about a quarter of an hour on scpa6 and one core, so the other extractions and
+# the tests run beside it
+JOBS ?= $(shell nproc)
+
+all:
+	$(MAKE) --jobs=$(JOBS) layout kpex
+	$(MAKE) signoff
 
 venv: $(VENV)/.installed
 
@@ -69,24 +75,30 @@ build/lef/%.lef: build/gds/%.gds $(SOURCES) | $(VENV)/.installed
 	@mkdir -p $(@D)
 	$(PYTHON) -m alfscpaprims.lef $< $@
 
-# second extraction with klayout-pex, in its own Python 3.12 venv (doc/extraction.rst)
+# klayout-pex extraction of every signed-off cell, fingers merged with m, in its own Python 3.12
+# venv (doc/extraction.rst); signoff simulates scpa6 and cap_array on these netlists
 KPEX_VENV ?= $(HOME)/.venvs/kpex
 KPEX_BASE_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
-KPEX_CELLS := switch_slice duty_tuner_n lo_tree
+KPEX_CELLS := $(CELLS)
 
 kpex: $(KPEX_CELLS:%=build/kpex/%.spice)
 
 kpex-venv: $(KPEX_VENV)/.installed
 
-$(KPEX_VENV)/.installed:
+$(KPEX_VENV)/.installed: requirements-kpex.txt
 	$(KPEX_BASE_PYTHON) -m venv $(KPEX_VENV)
-	$(KPEX_VENV)/bin/python -m pip install --quiet uv
-	$(KPEX_VENV)/bin/uv pip install --quiet --python $(KPEX_VENV)/bin/python klayout-pex==0.6.12
+	$(KPEX_VENV)/bin/python -m pip install --quiet --requirement requirements-kpex.txt
 	touch $@
 
-build/kpex/%.spice: build/gds/%.gds build/netlist/%.spice alfscpaprims/kpex.py | $(VENV)/.installed $(KPEX_VENV)/.installed
+build/kpex/mos_sampler.spice: SCHEMATIC_OF = tests/cases/mos_sampler.spice
+build/kpex/%.spice: SCHEMATIC_OF = build/netlist/$*.spice
+
+build/kpex/mos_sampler.spice: tests/cases/mos_sampler.spice
+$(SCHEMATICS:%=build/kpex/%.spice): build/kpex/%.spice: build/netlist/%.spice
+
+build/kpex/%.spice: build/gds/%.gds alfscpaprims/kpex.py | $(VENV)/.installed $(KPEX_VENV)/.installed
 	@mkdir -p $(@D)
-	$(PYTHON) -m alfscpaprims.kpex extract $* --gds $< --schematic build/netlist/$*.spice \
+	$(PYTHON) -m alfscpaprims.kpex extract $* --gds $< --schematic $(SCHEMATIC_OF) \
 		--kpex $(KPEX_VENV)/bin/kpex --work build/kpex/$* -o $@
 
 check-layout: build/gds/cap_array.gds build/gds/scpa6.gds
@@ -113,13 +125,15 @@ characterize: layout
 	done
 	grep -h "^slice \|^tree \|^supply \|^duty_p \|^duty \|^block " build/characterize/*.txt
 
-signoff: layout
+signoff: layout kpex
 	signoff run signoff/scpa6.toml
 
 pytest: layout | $(VENV)/.installed
 	$(PYTHON) -m pytest -q tests
 
-test: pytest signoff
+test:
+	$(MAKE) --jobs=$(JOBS) pytest kpex
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

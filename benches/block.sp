@@ -85,6 +85,10 @@ Rload load vss {rl}
 .param maxstep=10p
 .tran 1p {tend} 0 {maxstep}
 
+* KLU left every printed figure unchanged to six digits on the extracted block and took
+* about a fifth off the transient (doc/extraction.rst).
+.options klu
+
 * Only the written vectors are kept. Saving every node of the rc extraction would cost
 * hundreds of MB. xdut.a0 and xdut.b0 are the bottom plates of the two LSB units, which
 * carry their share of the series current, unlike the probes.

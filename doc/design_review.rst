@@ -129,7 +129,9 @@ Findings of the plan review
        as well. No 'tool:' row is needed for it.
      - test_schematic (every cap_cmim of the netlisted schematic carries mm_ok=1) and
        test_mismatch (two seeds give different unit capacitances, with and without mm_ok on
-       the line, and the typical corner gives none).
+       the line, and the typical corner gives none). cap_array and scpa6 are now simulated on
+       the klayout-pex netlists, which carry mm_ok=1 on every cap_cmim; test_kpex writes two
+       units as those netlists do and reads different capacitances for two seeds.
 
 Findings of the review of the tuner change
 ------------------------------------------

@@ -1,306 +1,408 @@
-Second extraction with klayout-pex
-==================================
+Extraction with klayout-pex
+===========================
 
-Sign-off extracts every cell with Magic (``signoff extract signoff/scpa6.toml CELL`` writes
-build/extracted/CELL.spice), and the benches simulate that netlist. As a cross-check we also
-extract switch_slice, duty_tuner_n and lo_tree with the 2.5D engine of klayout-pex and compare
-the two extractions net by net. The second reason is simulation time. Magic writes one
-transistor per finger (244 in lo_tree), while the klayout-pex netlist below has one transistor
-per schematic device with its finger count in ``ng``.
+Sign-off extracts every cell with Magic for its own checks, and Magic writes one transistor
+instance per finger: 2384 in scpa6. The block benches cost per transistor instance (device
+evaluation is most of a block transient), so we extract every signed-off cell a second time with
+the 2.5D engine of klayout-pex, merge the parallel fingers of each device into one instance with
+``m`` equal to the finger count, and hand the result to signoff with ``extracted = "..."``. In
+scpa6 that leaves 855 transistor instances.
+
+signoff simulates scpa6, cap_array and mos_sampler on these netlists. switch_slice, duty_tuner_n,
+duty_tuner_p and lo_tree stay on Magic's extraction with wire resistance (``parasitics = "rc"``),
+because their benches read edge times through the wiring and the 2.5D engine in its
+capacitance-only mode gives no resistance. Their klayout-pex netlists are built as well and are
+only compared below. Every figure of the block from this change on comes from the klayout-pex
+netlist, and each table below says which extraction it used.
 
 Running klayout-pex
 -------------------
 
-klayout-pex needs Python 3.12, so it lives in its own venv outside the repository, apart from
-the project's venv:
+klayout-pex needs Python 3.12, so it lives in its own venv, apart from the project's venv.
+``make kpex-venv`` builds it from ``requirements-kpex.txt``, which pins klayout-pex 0.6.12 and
+everything it pulls in, and ``make kpex`` writes build/kpex/CELL.spice for every signed-off cell.
+``make`` and ``make test`` run the extractions beside the other build steps and the tests, on as
+many jobs as the machine has cores. For one cell:
 
 .. code-block:: sh
 
-   /root/.pyenv/versions/3.12.1/bin/python -m venv $HOME/.venvs/kpex
-   $HOME/.venvs/kpex/bin/python -m pip install uv
-   $HOME/.venvs/kpex/bin/uv pip install --python $HOME/.venvs/kpex/bin/python klayout-pex==0.6.12
+   python -m alfscpaprims.kpex extract scpa6 --gds build/gds/scpa6.gds \
+       --schematic build/netlist/scpa6.spice --work build/kpex/scpa6 -o build/kpex/scpa6.spice
 
-This installs klayout-pex 0.6.12 with the KLayout 0.30.12 Python module. The LVS step runs the
-``klayout`` binary on PATH (0.30.8 here). klayout-pex brings its own IHP SG13G2 support, a copy
-of the kit's KLayout LVS deck adapted for extraction (``klayout_pex/pdk/ihp-sg13g2``) and a
-process stack with the layer thicknesses and capacitance coefficients
-(``klayout_pex_protobuf/ihp-sg13g2_tech.pb.json``). It does not read the kit's KLayout
-technology under $PDK_ROOT.
+``alfscpaprims.kpex`` does the following:
 
-``alfscpaprims.kpex`` wraps one run:
+#. Flattens the cell and keeps only its own port labels, copied from the pin datatype to the text
+   datatype, which is where the kit's LVS deck reads them. klayout-pex 0.6.12 extracts a
+   hierarchical layout into a netlist whose wiring capacitors sit at the top level but name the
+   inner nets of each subcell as inside the subcell, so the inner nets of all 128 switch slices of
+   scpa6 became two nets (``$2`` and ``$3``). A flat layout has no such nets.
+#. Runs ``kpex extract --pdk ihp-sg13g2 --2.5D --mode CC --blackbox true --halo 2``. With
+   ``--blackbox true`` each MIM stays a cap_cmim device, so that the kit's model and its mismatch
+   apply, and only the wiring around it is extracted. Without it the MIM of every unit comes out
+   as a plain 45 fF capacitor.
+#. Merges parallel fingers that share model, gate, bulk, the pair of drain and source nets, L and
+   the finger width into one instance with the finger's own width and ``m`` fingers. A finger that
+   is drawn the other way round has its drain and source areas and perimeters swapped first, and the
+   instance carries the mean area and perimeter of its fingers, so that every junction sums to what
+   was drawn. Fingers of unequal width stay apart.
+#. Compares the result with the flattened schematic in KLayout's netlist comparer, with W and L
+   within 1% and parallel devices combined, and fails if they differ. The comparison also gives
+   every net and device its schematic name. An inner net n of instance x1 is called ``x1_n``, as in
+   signoff's netlists, so that benches probe the same names on both extractions.
+#. Writes one flat subcircuit with the schematic's name and port order, ``pre_layout=0`` on every
+   transistor as in Magic's netlist, ``mm_ok=1`` on every cap_cmim, and one capacitor for each pair
+   of nets.
 
-.. code-block:: sh
+A netlist that is cut short, holds an unknown device or a line that cannot be read, lacks a device
+of the schematic, or joins two ports fails, and so does a missing tool or layout
+(``tests/test_kpex.py``).
 
-   python -m alfscpaprims.kpex extract lo_tree --gds build/gds/lo_tree.gds \
-       --schematic build/netlist/lo_tree.spice --work build/kpex/lo_tree -o build/kpex/lo_tree.spice
+In CC mode the 2.5D engine extracts capacitance only: the overlap between layers and to the
+substrate, the sidewall coupling between neighbours on one layer, and the fringe to the layers
+above and below within a lateral halo. The gate over the channel is left to the transistor model.
+Capacitance to the substrate goes to the net of the well under the shape (VDD in an n-well), and
+elsewhere to VSS.
 
-It does the following:
+The halo
+~~~~~~~~
 
-#. Copies every port label from the pin datatype (8/2, 10/2) to the text datatype (8/25,
-   10/25). The LVS deck reads labels only from datatype 25, and without the copy every net
-   comes out unnamed.
-#. Runs ``kpex extract --pdk ihp-sg13g2 --2.5D --mode CC`` against the schematic.
-#. Merges parallel fingers of equal width and length into one transistor with the sum of w,
-   ad, as, pd and ps and the finger count in ng. klayout-pex itself keeps one transistor per
-   finger (it runs the LVS deck with device combining off), so its own LVS step reports a
-   mismatch that we ignore.
-#. Compares the merged netlist with the schematic in KLayout's netlist comparer (W and L within
-   1%) and fails if they differ. The comparison gives the schematic names of the inner nets
-   (``first``, ``trunk``) and of the transistors.
-#. Writes a flat subcircuit with the schematic's name and port order, the kit's
-   sg13_lv_nmos and sg13_lv_pmos with ``pre_layout=0`` as in Magic's netlist, and one
-   capacitor for each pair of nets.
+klayout-pex's process stack for the kit sets the halo to 8 um. Its run time grows faster than the
+area of the layout, because every edge looks at every shape within the halo on every layer, and on
+scpa6 it took 45 minutes on one core, too long for CI. klayout-pex scales each fringe so that the
+whole fringe still ends within the halo, so a smaller halo moves fringe towards nearer shapes rather
+than dropping it. The runs below extracted the flat scpa6 on one core each, several at a time on
+the 8-core machine, and the block bench (``benches/studies/block_netlists.py``, tt, KLU, one
+thread) ran on each netlist:
 
-In CC mode the 2.5D engine extracts capacitance only. It includes the area capacitance between
-overlapping layers and to the substrate, the sidewall coupling between neighbours on one layer,
-and the fringe to the layers above and below within an 8 um halo. The gate over the channel is
-left to the transistor model. Capacitance to the substrate goes to the net of the well under
-the shape (VDD in an n-well), and elsewhere to VSS. Wire resistance is not extracted, which is the same as
-Magic's default capacitance-only extraction; lo_tree is now signed off with ``"rc"``. switch_slice and duty_tuner_n are signed off with
-``"rc"``, and for them only the capacitance is compared here. A run takes 15 s for
-switch_slice, 21 s for duty_tuner_n and 47 s for lo_tree on one core.
+.. list-table::
+   :header-rows: 1
+
+   * - Halo, um
+     - kpex run, s
+     - Wiring, fF
+     - Fundamental, mV
+     - Duty A / B at the probes, %
+     - A-B phase, probes / LSB units, degrees
+     - Supply current, mA
+   * - 8
+     - 2762
+     - 2732
+     - 374.10
+     - 50.98 / 50.91
+     - -0.52 / 12.36
+     - 71.84
+   * - 4
+     - 1638
+     - 2911
+     - 373.49
+     - 50.95 / 50.91
+     - -0.83 / 12.03
+     - 72.02
+   * - 2
+     - 912
+     - 3182
+     - 371.61
+     - 50.94 / 50.89
+     - -0.82 / 11.90
+     - 72.23
+   * - 1
+     - 712
+     - 3432
+     - 371.64
+     - 50.97 / 50.90
+     - -0.95 / 12.03
+     - 72.89
+
+We take 2 um, which brings the run to about a quarter of an hour. Against the process stack's
+8 um it moves the block's fundamental by 2.5 mV (0.7%), the A-B phase at the coded units by 0.46
+degree and at the probes by 0.3 degree, and the duty cycles by at most 0.04 point. These moves are
+of the size of the differences between Magic's extraction and klayout-pex's at one halo (1.4 mV and
+0.95 degree at tt, below), but larger than a tenth of the margins that the time step was held to
+(0.29 mV of fundamental), so the absolute fundamental of the block carries about 1% from the
+extraction alone. The shorter halo finds more wiring capacitance, not less, because klayout-pex
+puts the whole fringe onto the nearer shapes. The DNL and INL rows compare codes of one transient
+on one netlist, where most of a change common to every unit cancels.
+
+Merged fingers: m against ng
+----------------------------
+
+A device of n fingers can be written as one instance in two ways, and the kit's model does not
+treat them alike. In the kit's PSP model card for sg13_lv_nmos (the ngspice model library of
+SG13G2, ``sg13g2_lv_nmos_psp``) the outer gate fringe is ``cfrw = 2e-16 / ng``, and for
+sg13_lv_pmos ``1e-16 / ng``. One instance with the finger count in ``ng`` therefore has the outer
+fringe of one finger only, where n instances of one finger have it n times. With the finger count
+in ``m`` each finger keeps its own width and ``ng = 1``, so the model sees exactly what it sees for
+the fingers written apart.
+
+``tests/test_kpex.py`` checks this on one NMOS of two 2.5 um fingers at L = 0.13 um, at zero bias
+and 1 GHz. The two fingers written apart and the merged instance with ``m = 2`` both read
+5.118 fF of gate capacitance, and the instance with ``ng = 2`` reads 4.122 fF. The hand value of
+the difference is two sides of the gate times 2e-16 F/um times 2.5 um times (2 - 1) fingers,
+1.0 fF, against 0.996 fF simulated.
+
+On the block the ng form reads lower gate load on every stage. With the klayout-pex netlist at tt
+(block bench, KLU, one thread, ``benches/studies/block_netlists.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist of scpa6
+     - Instances
+     - Fundamental, mV
+     - Duty A / B at the probes, %
+     - A-B phase at the probes, degrees
+     - A-B phase at the LSB units, degrees
+     - Supply current, mA
+   * - Magic, one instance per finger
+     - 2384
+     - 373.02
+     - 50.99 / 50.94
+     - -0.35
+     - 12.85
+     - 73.08
+   * - Magic, fingers merged with m
+     - 855
+     - 373.04
+     - 50.99 / 50.94
+     - -0.35
+     - 12.84
+     - 73.08
+   * - klayout-pex, fingers merged with m (signed off)
+     - 855
+     - 371.61
+     - 50.94 / 50.89
+     - -0.82
+     - 11.90
+     - 72.23
+   * - klayout-pex, fingers merged with ng
+     - 855
+     - 373.91
+     - 50.77 / 50.76
+     - -0.84
+     - 10.90
+     - 66.92
+
+Merging with m moved no figure of Magic's netlist by more than 0.013 mV or 0.003 degrees. The
+ng form reads 2.3 mV more fundamental, 1.0 degree less A-B phase at the coded units and 5.3 mA
+less supply current than the m form of the same extraction, all from the smaller gate fringe. We
+sign off on the m form, which agrees with the fingers simulated apart and with Magic's netlist.
 
 Comparison with Magic
 ---------------------
 
-The figures in this section and the two below were made on the cells as they were drawn before
-lo_tree got its fourth inverter and wider fingers and before the tuner took its present sizes
-(lo_tree then had 244 transistors in Magic's netlist, now 109). They have not been rerun on the
-cells as now drawn; ``make kpex`` rebuilds the netlists, and the comparison is by hand.
-
-The table gives the total capacitance of each net to every other net, including VDD and VSS.
-In Magic's netlists with resistance, the pieces of one net (``sf__a_3108_256t3``) are summed
-first. Both netlists were extracted from the same GDS, and the tables were printed by:
+The tables give the total capacitance of each net to every other net, VDD and VSS included, in
+Magic's netlist (``signoff extract``) and in klayout-pex's (``make kpex``, halo 2 um), both from the
+same GDS. In Magic's netlists with wire resistance the pieces of one net are summed first. They were
+printed by, for example:
 
 .. code-block:: sh
 
-   python -m alfscpaprims.kpex compare build/extracted/lo_tree.spice build/kpex/lo_tree.spice \
-       IN first trunk LEAF0 LEAF8 LEAF16 LEAF24 LEAF32 LEAF40 LEAF48 LEAF56
-   python -m alfscpaprims.kpex compare build/extracted/duty_tuner_n.spice build/kpex/duty_tuner_n.spice \
-       XC XF SC SF OUT
-   python -m alfscpaprims.kpex compare build/extracted/switch_slice.spice build/kpex/switch_slice.spice \
-       LO EN drive mid OUT
+   python -m alfscpaprims.kpex compare build/extracted/scpa6.spice build/kpex/scpa6.spice \
+       TOP PROBE_A PROBE_B LO_A LO_B tuned_a tuned_b xtree_a_trunk xtree_b_trunk lo_a0 lo_b0 'B[5]' VDD VSS
 
-.. list-table::
+For cap_array, mos_sampler and scpa6, signoff's ``extract`` takes the klayout-pex netlist now, so
+Magic's was taken from a copy of signoff/scpa6.toml without the ``extracted`` lines.
+
+.. list-table:: scpa6
    :header-rows: 1
 
-   * - Cell
-     - Transistors, Magic
-     - Transistors, klayout-pex
-     - Fingers, both
-   * - lo_tree
-     - 244
-     - 20
-     - 244
-   * - duty_tuner_n
-     - 37
-     - 21
-     - 37
-   * - switch_slice
-     - 14
-     - 6
-     - 14
+   * - Net
+     - Magic, fF
+     - klayout-pex, fF
+     - Ratio
+   * - TOP
+     - 228.25
+     - 340.09
+     - 1.49
+   * - PROBE_A
+     - 6.93
+     - 6.93
+     - 1.00
+   * - PROBE_B
+     - 6.39
+     - 6.13
+     - 0.96
+   * - LO_A
+     - 2.32
+     - 2.34
+     - 1.01
+   * - LO_B
+     - 2.30
+     - 2.34
+     - 1.01
+   * - tuned_a (tuner A to tree A)
+     - 18.30
+     - 17.18
+     - 0.94
+   * - tuned_b
+     - 16.03
+     - 15.25
+     - 0.95
+   * - xtree_a_trunk
+     - 66.65
+     - 52.27
+     - 0.78
+   * - xtree_b_trunk
+     - 66.98
+     - 52.33
+     - 0.78
+   * - lo_a0 (row 0 of tree A)
+     - 41.04
+     - 42.62
+     - 1.04
+   * - lo_b0
+     - 42.67
+     - 40.93
+     - 0.96
+   * - B[5] (enable of bit 5, 64 slices)
+     - 378.30
+     - 302.55
+     - 0.80
+   * - VDD
+     - 1637.13
+     - 1369.39
+     - 0.84
+   * - VSS
+     - 1480.91
+     - 1354.08
+     - 0.91
+   * - whole cell
+     - 3544.43
+     - 3181.79
+     - 0.90
 
-.. list-table::
+The LO path agrees within 6% from the pins to the row nets, except the tree trunks, where
+klayout-pex finds 22% less, as it did in lo_tree alone. The largest difference is on TOP, where
+klayout-pex finds 49% more: 1.44 fF from each bottom plate to TOP where Magic has 1.05 fF (0.8%
+of a 43.8 fF unit more), and 79 and 46 fF to VSS and VDD where Magic has 63 and 17 fF. The unit
+capacitance that the weights bench reads follows (below).
+
+.. list-table:: the other cells
    :header-rows: 1
 
    * - Cell
      - Net
-     - Magic (fF)
-     - klayout-pex (fF)
+     - Magic, fF
+     - klayout-pex, fF
      - Ratio
    * - lo_tree
-     - IN
-     - 3.15
-     - 2.86
-     - 0.91
+     - IN / first / trunk
+     - 2.84 / 30.48 / 66.62
+     - 2.86 / 23.38 / 52.27
+     - 1.00 / 0.77 / 0.78
    * -
-     - first
-     - 18.06
-     - 14.26
-     - 0.79
+     - LEAF0 / LEAF8 / LEAF56
+     - 19.12 / 18.19 / 18.52
+     - 17.97 / 17.38 / 17.35
+     - 0.94 / 0.96 / 0.94
    * -
-     - trunk
-     - 50.70
-     - 41.77
-     - 0.82
-   * -
-     - LEAF0
-     - 17.43
-     - 16.00
-     - 0.92
-   * -
-     - LEAF8
-     - 16.52
-     - 15.59
-     - 0.94
-   * -
-     - LEAF16
-     - 17.07
-     - 16.13
-     - 0.95
-   * -
-     - LEAF24
-     - 16.51
-     - 15.59
-     - 0.94
-   * -
-     - LEAF32
-     - 17.06
-     - 16.13
-     - 0.95
-   * -
-     - LEAF40
-     - 16.52
-     - 15.59
-     - 0.94
-   * -
-     - LEAF48
-     - 17.07
-     - 16.13
-     - 0.95
-   * -
-     - LEAF56
-     - 16.88
-     - 15.45
-     - 0.92
-   * -
-     - whole cell
-     - 205.93
-     - 186.15
-     - 0.90
+     - whole cell (109 transistors in Magic's, 22 merged)
+     - 249.86
+     - 218.62
+     - 0.87
    * - duty_tuner_n
-     - XC
-     - 2.21
-     - 1.73
-     - 0.78
+     - XC / XF / SC / SF / OUT
+     - 2.16 / 2.65 / 2.40 / 3.86 / 2.87
+     - 1.82 / 2.35 / 1.95 / 3.11 / 2.14
+     - 0.84 / 0.88 / 0.81 / 0.80 / 0.75
    * -
-     - XF
-     - 2.55
-     - 1.99
-     - 0.78
-   * -
-     - SC
-     - 2.81
-     - 2.04
-     - 0.73
-   * -
-     - SF
-     - 4.10
-     - 3.04
-     - 0.74
-   * -
-     - OUT
-     - 2.61
-     - 1.81
-     - 0.69
-   * -
-     - whole cell
-     - 26.40
-     - 19.85
-     - 0.75
+     - whole cell (29 transistors, 21 merged)
+     - 25.34
+     - 20.63
+     - 0.81
    * - switch_slice
-     - LO
-     - 0.95
-     - 1.00
-     - 1.04
+     - LO / EN / drive / mid / OUT
+     - 0.95 / 1.11 / 4.08 / 1.34 / 2.58
+     - 1.09 / 1.28 / 3.29 / 0.91 / 1.78
+     - 1.14 / 1.15 / 0.81 / 0.68 / 0.69
    * -
-     - EN
-     - 1.10
-     - 1.18
-     - 1.07
+     - whole cell (14 transistors, 6 merged)
+     - 8.86
+     - 7.06
+     - 0.80
+   * - cap_array
+     - TOP / A0 / PROBE_A / VSS
+     - 204.49 / 2.97 / 2.84 / 179.29
+     - 302.63 / 3.18 / 2.74 / 294.42
+     - 1.48 / 1.07 / 0.97 / 1.64
    * -
-     - drive
-     - 4.23
-     - 3.21
-     - 0.76
+     - whole cell (180 cap_cmim in both)
+     - 380.74
+     - 499.54
+     - 1.31
+   * - mos_sampler
+     - G1 / D1 / G5 / D5 / SUB
+     - 0.21 / 0.19 / 0.69 / 0.81 / 4.18
+     - 0.19 / 0.15 / 0.64 / 0.55 / 3.63
+     - 0.89 / 0.78 / 0.93 / 0.68 / 0.87
    * -
-     - mid
-     - 1.34
-     - 0.86
-     - 0.65
-   * -
-     - OUT
-     - 2.50
-     - 1.66
-     - 0.66
-   * -
-     - whole cell
-     - 8.95
-     - 6.82
-     - 0.76
+     - whole cell (14 transistors, 6 merged)
+     - 9.56
+     - 7.77
+     - 0.81
 
-klayout-pex finds 5 to 35% less than Magic on every net except the slice inputs. Most of the
-gap is in the capacitance to VDD and VSS. On trunk, for example, Magic has 21.8 fF to VDD and
-19.5 fF to VSS where klayout-pex has 15.2 and 15.8 fF. Its coupling from trunk to first is 8%
-lower, and to each leaf it is about 30% higher. The leaves of lo_tree, which carry most of its wiring, agree
-within 8%.
+On the transistor cells klayout-pex finds 13 to 20% less wiring than Magic, most of it on the nets
+with many diffusion and gate edges. In cap_array it finds more on TOP and VSS, from the TopMetal1
+rails and the TopMetal2 straps above the plates and the dummies. The weights bench reads a unit
+of 45.21 fF on the klayout-pex netlist at tt and 44.83 fF on Magic's, and the worst bit error
+0.018 LSB against 0.010 to 0.013 (limit 0.1).
 
-Handing the netlist to sign-off
--------------------------------
+The block on both netlists
+--------------------------
 
-A scratch configuration listing only lo_tree with ``extracted = "<klayout-pex netlist>"``
-was run with ``signoff run CONFIG --only lvs,pex``. signoff accepted it:
-
-.. code-block:: text
-
-   PASS  pex          1 of 1 items passed, 1 s
-           pass lo_tree: 186.1 fF and 0 resistors of wiring in build/signoff/dev_kpex/netlists/lo_tree.spice
-           note: wire resistance is extracted only where parasitics = "rc"
-   PASS  lvs          1 of 1 items passed, 1 s
-           pass lo_tree: 20 devices and 11 ports match
-
-Its 186.1 fF is 90% of Magic's 205.9 fF for the same cell.
-
-Simulation time and delay
--------------------------
-
-lo_tree alone was simulated with each netlist. IN is driven by a 2.4 GHz square wave with
-30 ps ramps, every LEAF port is loaded with 137 fF to VSS, and the run is ``.tran 1p 10n 0 5p``
-with ``.lib cornerMOSlv.lib mos_tt`` at VDD = 1.2 V. The kit's .spiceinit is copied next to
-the deck with ``set num_threads=1`` added. The delay is taken at 0.6 V on the 20th edge of IN
-(about 8 ns), so IN rising gives the LEAF falling edge.
+The block bench (``benches/block.sp``: full code, tuners at states 15 and 16, the design point's
+resonator, 10 ps maximum step) was run with ``signoff sim signoff/scpa6.toml block --corner CORNER
+--samples 0``, once with the configuration before this change (Magic's netlist) and once after it
+(klayout-pex). The run folder's cells.spice says ``scpa6, extracted by the project`` for the
+second.
 
 .. list-table::
    :header-rows: 1
 
-   * - Netlist
-     - Transistors
-     - Analysis time (s per ns)
-     - IN to LEAF0, fall / rise (ps)
-     - IN to LEAF8, fall / rise (ps)
-   * - Magic
-     - 244
-     - 1.66
-     - 110.95 / 109.70
-     - 110.76 / 109.53
-   * - klayout-pex
-     - 20
-     - 0.10
-     - 90.39 / 88.89
-     - 90.31 / 88.81
-   * - klayout-pex, one transistor per finger
-     - 244
-     - 1.59
-     - 109.55 / 108.27
-     - 109.46 / 108.18
-   * - Magic, fingers merged
-     - 20
-     - 0.10
-     - 91.80 / 90.33
-     - 91.62 / 90.17
+   * - Figure
+     - tt, Magic
+     - tt, klayout-pex
+     - ss_hot, Magic
+     - ss_hot, klayout-pex
+   * - fundamental across R_L, mV
+     - 373.02
+     - 371.61
+     - 280.75
+     - 280.82
+   * - duty at PROBE_A / PROBE_B, %
+     - 50.99 / 50.94
+     - 50.94 / 50.89
+     - 48.93 / 48.88
+     - 48.89 / 48.80
+   * - A-B phase at the probes less 60, degrees
+     - -0.35
+     - -0.82
+     - -1.82
+     - -2.51
+   * - A-B phase at the LSB units less 60, degrees
+     - 12.85
+     - 11.90
+     - 19.29
+     - 17.47
+   * - supply current, mean / peak, mA
+     - 73.08 / 139.87
+     - 72.23 / 140.70
+     - 57.56 / 102.03
+     - 57.03 / 101.66
+   * - HD3 at the load, dBc
+     - -34.8
+     - -35.6
+     - -33.4
+     - -34.3
 
-The klayout-pex netlist simulates 16 times faster, but its delay is about 20 ps shorter
-than Magic's. The extraction is not the cause. With the same finger treatment the two extractions
-agree within 1.5 ps (rows one and three, and rows two and four). The kit's model treats one
-transistor with ng fingers differently from ng transistors of one finger. Its outer fringe
-capacitance is divided by the finger count (``cfrw = '2e-16 / ng'`` in
-sg13g2_moslv_parm.lib), so a small-signal run at 1 GHz and zero bias gives 9.4 fF of gate
-capacitance for one nmos of w=14u, ng=10 and 14.4 fF for ten of w=1.4u, ng=1. For reference,
-the schematic netlist (ng fingers, no wiring, ``pre_layout`` at its default of 1) gives
-112.8 ps.
+The fundamental agrees within 0.4% and the probes' duty cycles within 0.1 point. The A-B phase at
+the coded units, the load-current skew of case 3.1, reads 1 degree less at tt and 1.8 less at
+ss_hot on the klayout-pex netlist, and the probes' A-B phase 0.5 to 0.7 degree further from zero.
+Both follow from the smaller trunk and slice capacitance that klayout-pex finds.
 
-Note that the 20 ps is a property of how the netlist is written, not of the layout. Before the
-merged netlist replaces Magic's in the benches, we need to decide which form the kit's model
-is meant for. The analysis times above were taken on a shared machine and vary by about 25%
-between runs.
+Simulation cost
+---------------
+
+The cost of the block bench on each netlist is in doc/budget.rst. On one thread at tt the
+klayout-pex netlist ran at 6.7 s per ns with KLU against 19 on Magic's netlist with KLU, and KLU
+left every printed figure unchanged, so benches/block.sp now sets ``.options klu``.

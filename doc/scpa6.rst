@@ -5,7 +5,8 @@ The cell ``scpa6`` holds the whole of release 1: cap_array with a switch slice u
 128 units, the LO tree of half A and its copy turned by 180 degrees for half B, the matched pair
 of duty_tuner_n, the code enables, the supply grid and the decoupling. ``alfscpaprims.scpa6.layout``
 draws it from the cells that sign-off also judges on their own, and signoff judges it whole (drc,
-lvs with pins and device sizes, pex with wire resistance).
+lvs with pins and device sizes, pex). Its benches simulate the klayout-pex netlist of the block,
+with each device's fingers merged into one instance (doc/extraction.rst).
 
 Floorplan
 ---------
@@ -199,8 +200,10 @@ tuners at the states that the duty bench chose at tt (A 15, B 16), LO_A and LO_B
 the bench-only load (R_L 4 Ohm, L 0.796 nH, R_ind 1.200 Ohm, from ``alfscpaprims.sizing``).
 ``alfscpaprims.measure.block`` waits six periods after the first probe edge and takes every figure
 over the next eight whole LO cycles. The fundamental is the exact Fourier integral of the voltage
-across R_L. The run ``signoff sim signoff/scpa6.toml block --corner tt --samples 0`` (capacitance-only
-extraction, 10 ps maximum step) gave the first column below. The second comes from a run by hand
+across R_L. The run ``signoff sim signoff/scpa6.toml block --corner tt --samples 0`` on Magic's
+capacitance-only extraction, before the block was handed over on its klayout-pex netlist (10 ps
+maximum step), gave the first column below. doc/extraction.rst gives the same bench on both
+netlists at tt and ss_hot. The second comes from a run by hand
 of the same deck with a 2.5 ps step on an earlier extraction, made before the decap fields were
 added, which read 371.6 mV at 10 ps.
 

@@ -40,12 +40,12 @@ belong to the VSS ring, so their top plates add nothing to TOP.
 
 ### Figures
 
-The whole run `signoff run signoff/scpa6.toml` measures the worst bit weight error on the
-extracted array at 0.010 to 0.013 LSB of one half over the five corners (limit 0.1, worst at
-ff_cold). `signoff sim signoff/scpa6.toml weights --corner tt` gives the extracted unit
-capacitance to TOP as 44.83 fF, of which about 1.0 fF is the wiring of the plate, rail and
-landing. The array covers 12493 um2 with its guard ring (lvs figure cap_array.area_um2).
-doc/budget.rst gives the run times.
+signoff simulates cap_array on its klayout-pex netlist (doc/extraction.rst).
+`signoff sim signoff/scpa6.toml weights --corner tt` measures the worst bit weight error at
+0.018 LSB of one half (limit 0.1) and the unit capacitance to TOP as 45.21 fF, of which about
+1.4 fF is the wiring of the plate, rail and landing. On Magic's extraction the same bench read
+0.010 to 0.013 LSB over the five corners and a unit of 44.83 fF. The array covers 12493 um2 with
+its guard ring (lvs figure cap_array.area_um2). doc/budget.rst gives the run times.
 
 ## The switch slice
 
@@ -166,8 +166,9 @@ the array, in the same orientation and one guard ring, and their outputs reach t
 Metal4 routes of the same length (140 um). The LO inputs reach the tuners by routes of the same
 shape. A p+ guard ring on VSS surrounds the block, which covers 23161 um2 with its pins.
 
-At full code at tt, with the tuners at the duty bench's states, the extracted block puts 373 mV
-of fundamental across the 4 Ohm load (12.4 dBm), 91% of what `alfscpaprims.sizing` predicts.
+At full code at tt, with the tuners at the duty bench's states, the block puts 371.6 mV of
+fundamental across the 4 Ohm load (12.4 dBm) on its klayout-pex netlist, 90% of what
+`alfscpaprims.sizing` predicts (`signoff sim signoff/scpa6.toml block --corner tt --samples 0`).
 The supply grid drops at most 43 mV at the ss_hot peak of all 128 slices, and 79 NMOS decaps
 hold 14.4 pF between VDD and VSS. doc/scpa6.rst has the floorplan and these figures with the runs
 that made them, and doc/budget.rst the block's simulation cost.
@@ -211,7 +212,7 @@ the generator.
 | alfscpaprims/lo_tree.py | the cell lo_tree |
 | alfscpaprims/encoder.py | tuner state to the codes of Table 8.1 |
 | alfscpaprims/tuning.py | the step model of eq. 3.15 |
-| alfscpaprims/kpex.py | the second extraction with klayout-pex |
+| alfscpaprims/kpex.py | the extraction with klayout-pex and the merging of fingers |
 | alfscpaprims/sizing.py | the thesis equations and the loss model |
 | alfscpaprims/lef.py | LEF abstracts from the drawn layout |
 | alfscpaprims/checks.py | the project's own layout rule check (dummy ring, guard ring) |
@@ -234,9 +235,10 @@ the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. 
 SCPA6 are not built yet, the run ends `SIGNOFF OPEN` and prints the rows of signoff/pending.
 
 It also needs, on PATH, KLayout, Magic, netgen, ngspice and xschem, the IHP SG13G2 kit under
-$PDK_ROOT (default /opt/pdk), python3 with venv, and make. The Makefile sets up its own venv
-with klayout, numpy and pytest, in $HOME/.venvs/alfscpaprims. All three are served by PyPI
-here, so no package is replaced.
+$PDK_ROOT (default /opt/pdk), python3 with venv, Python 3.12 (KPEX_BASE_PYTHON, by default
+pyenv's 3.12.1) and make. The Makefile sets up its own venv with klayout, numpy and pytest, in
+$HOME/.venvs/alfscpaprims, and one for klayout-pex in $HOME/.venvs/kpex. Every package is served
+by PyPI here, so no package is replaced.
 
 Build every layout, netlist and LEF, and sign off the block:
 
@@ -249,6 +251,9 @@ Run the tests and then the sign-off:
 `make layout` builds without signing off, `make check-layout` runs the project's own
 layout rule check on cap_array and scpa6, and `make characterize` runs the characterisation
 benches outside CI. Layouts, netlists and sign-off results go to build/.
-Every figure here comes from the netlist that signoff extracts with Magic. `make kpex` also extracts
-switch_slice, duty_tuner_n and lo_tree with klayout-pex (doc/extraction.rst); those netlists are
-not handed to signoff.
+`make kpex` extracts every cell again with klayout-pex, in its own Python 3.12 venv (`make
+kpex-venv`, from requirements-kpex.txt), and merges each device's fingers into one instance.
+signoff simulates scpa6, cap_array and mos_sampler on those netlists, and the other cells on its
+own extraction with Magic, with wire resistance (doc/extraction.rst). Each figure here names the
+extraction it came from. klayout-pex takes about a quarter of an hour on scpa6, so `make` and
+`make test` run it beside the other build steps and the tests.
