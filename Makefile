@@ -107,7 +107,7 @@ check-layout: build/gds/cap_array.gds build/gds/scpa6.gds
 # characterisation outside CI: the slice, the LO tree, the slice's supply current, the PMOS-based
 # tuner and the duty bench at every corner, the duty bench's tuned phase over 20 mismatch
 # samples at tt and 10 at ss_hot, and the whole block at full code at tt and ss_hot
-characterize: layout
+characterize: layout kpex
 	@mkdir -p build/characterize
 	for bench in slice tree supply duty_p duty; do \
 		for corner in $(CORNERS); do \
