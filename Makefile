@@ -76,7 +76,7 @@ build/lef/%.lef: build/gds/%.gds $(SOURCES) | $(VENV)/.installed
 	$(PYTHON) -m alfscpaprims.lef $< $@
 
 # klayout-pex extraction of every signed-off cell, fingers merged with m, in its own Python 3.12
-# venv (doc/extraction.rst); signoff simulates scpa6 and cap_array on these netlists
+# venv (doc/extraction.rst); signoff simulates scpa6, cap_array and mos_sampler on these netlists
 KPEX_VENV ?= $(HOME)/.venvs/kpex
 KPEX_BASE_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 KPEX_CELLS := $(CELLS)

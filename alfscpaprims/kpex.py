@@ -21,7 +21,7 @@ TEXT_DATATYPE = 25
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 FORMS = ("m", "ng")
 # lateral reach of sidewall and fringe capacitance in um; the kit's process stack in klayout-pex
-# gives 8 um, which takes 45 minutes on scpa6 (doc/extraction.rst)
+# gives 8 um, which takes 46 minutes on scpa6 (doc/extraction.rst)
 HALO_UM = 2.0
 
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
@@ -95,11 +95,14 @@ def _logical_lines(path):
     return lines
 
 
-def _settings(settings, where):
+def _sizes(name, settings, where):
     params = {}
     for setting in settings:
         key, _, value = setting.partition("=")
         params[key.lower()] = spice_number(value)
+    for key in ("w", "l"):
+        if key not in params:
+            raise ExtractionError(f"{where}: {name} has no {key}")
     return params
 
 
@@ -115,19 +118,11 @@ def _device(tokens, where, subcircuits=()):
     if model in MOS_MODELS:
         if len(nodes) != 6:
             raise ExtractionError(f"{where}: a transistor needs four nodes and a model: {' '.join(tokens)}")
-        params = _settings(settings, where)
-        for key in ("w", "l"):
-            if key not in params:
-                raise ExtractionError(f"{where}: {nodes[0]} has no {key}")
-        return Transistor(*nodes, params)
+        return Transistor(*nodes, _sizes(nodes[0], settings, where))
     if model == MIM_MODEL:
         if len(nodes) != 4:
             raise ExtractionError(f"{where}: a cap_cmim needs two nodes: {' '.join(tokens)}")
-        params = _settings(settings, where)
-        for key in ("w", "l"):
-            if key not in params:
-                raise ExtractionError(f"{where}: {nodes[0]} has no {key}")
-        return Mim(nodes[0], nodes[1], nodes[2], params)
+        return Mim(nodes[0], nodes[1], nodes[2], _sizes(nodes[0], settings, where))
     raise ExtractionError(f"{where}: unknown device {model}")
 
 

@@ -68,7 +68,7 @@ The halo
 
 klayout-pex's process stack for the kit sets the halo to 8 um. Its run time grows faster than the
 area of the layout, because every edge looks at every shape within the halo on every layer, and on
-scpa6 it took 45 minutes on one core, too long for CI. klayout-pex scales each fringe so that the
+scpa6 it took 46 minutes on one core, too long for CI. klayout-pex scales each fringe so that the
 whole fringe still ends within the halo, so a smaller halo moves fringe towards nearer shapes rather
 than dropping it. The runs below extracted the flat scpa6 on one core each, several at a time on
 the 8-core machine, and the block bench (``benches/studies/block_netlists.py``, tt, KLU, one
@@ -403,6 +403,7 @@ Both follow from the smaller trunk and slice capacitance that klayout-pex finds.
 Simulation cost
 ---------------
 
-The cost of the block bench on each netlist is in doc/budget.rst. On one thread at tt the
-klayout-pex netlist ran at 6.7 s per ns with KLU against 19 on Magic's netlist with KLU, and KLU
-left every printed figure unchanged, so benches/block.sp now sets ``.options klu``.
+The cost of the block bench on each netlist is in doc/budget.rst (The klayout-pex netlist of the
+block). On one thread at tt the klayout-pex netlist ran at 4.8 s per ns with KLU and 5.9 without,
+against 13.9 and 17.1 on Magic's netlist, four runs at a time. KLU left every printed figure
+unchanged on both, so benches/block.sp now sets ``.options klu``.

@@ -224,6 +224,13 @@ def test_two_ports_on_one_net_fails(tmp_path):
         kpex.convert(kpex.read_spice(shorted), kpex.read_spice(SCHEMATIC))
 
 
+def test_port_on_two_nets_fails(tmp_path):
+    split = tmp_path / "split.spice"
+    split.write_text(RAW.read_text().replace("X$3 VSS \\$4 Y|Y1", "X$3 VSS \\$4 Y"))
+    with pytest.raises(kpex.ExtractionError, match="port Y is more than one net"):
+        kpex.convert(kpex.read_spice(split), kpex.read_spice(SCHEMATIC))
+
+
 def test_unlabelled_port_fails(tmp_path):
     unlabelled = tmp_path / "unlabelled.spice"
     unlabelled.write_text(RAW.read_text().replace("Y|Y1", "\\$9"))

@@ -36,8 +36,9 @@ def deck(corner, netlist, klu):
     mos, res, cap, dio, temperature, vdd = CORNERS[corner]
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / "models"
     text = DECK.read_text()
+    # the deck's own .options klu is dropped, so that klu decides
     body = [line for line in text.splitlines()[1:]
-            if not line.startswith(".lib ") and not line.startswith(".param vdd=")]
+            if not line.startswith((".lib ", ".param vdd=", ".options klu"))]
     header = [f"{text.splitlines()[0]} ({corner}, {Path(netlist).name}{', KLU' if klu else ''})",
               f".lib {models}/cornerMOSlv.lib {mos}", f".lib {models}/cornerRES.lib {res}",
               f".lib {models}/cornerCAP.lib {cap}", f".lib {models}/cornerDIO.lib {dio}",
