@@ -617,7 +617,10 @@ The amam and hd3 benches are not written yet, and their times are projected from
      - 3703 (61 min 43 s)
 
 The 8-core run was made on commit 607ad77 and the 2-core run on the commit after it, which
-differs only in ``make characterize``. While the 2-core run extracted scpa6, the four cost runs
+differs only in ``make characterize``. A second 8-core run, on 5823bb1 (a smaller reader of
+device sizes and these documents), took 3172 s (52 min 52 s): venvs 64 s, layout and
+klayout-pex 1091 s, the checks 42 s, the spec stage 388 s and the faults 1627 s. The same work
+therefore moves by about 10% between runs on 8 cores, which leaves 7 to 13 minutes of the hour. While the 2-core run extracted scpa6, the four cost runs
 above used cores 4 to 7 of the same machine for about eight minutes. klayout-pex adds about 17
 minutes ahead of signoff on either machine, and the whole run took 47 minutes on 8 cores and 62 on
 2, against 50 to 52 minutes on 2 cores before this change (The whole block, above). signoff
