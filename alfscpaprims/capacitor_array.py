@@ -15,7 +15,7 @@ import klayout.db as db
 from . import centroid, tech
 from .devices import MimUnit, box, draw_mim, pin, via_stack
 from .guard_ring import substrate_ring
-from .scpa6 import design
+from . import design
 from .tech import RULES, snap, um
 
 

@@ -193,7 +193,7 @@ def picture(sites, columns, rows):
 
 
 if __name__ == "__main__":
-    from .scpa6 import design
+    from . import design
     layout_map = build_map(design.BITS, design.COLUMNS, design.ROWS)
     print(picture(layout_map, design.COLUMNS, design.ROWS))
     print()

@@ -10,7 +10,7 @@ from . import centroid, tech
 from .capacitor_array import ArrayGeometry
 from .devices import Mos, box, draw_mos, pin, tap
 from .guard_ring import substrate_ring
-from .scpa6 import design
+from . import design
 from .switch_slice import draw_switch_slice
 from .tech import RULES, snap
 

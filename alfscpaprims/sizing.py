@@ -6,7 +6,7 @@ import numbers
 import sys
 from dataclasses import dataclass, replace
 
-from alfscpaprims.scpa6 import design
+from alfscpaprims import design
 
 UNITS = 2 ** design.BITS - 1          # N, units of one half
 SLICES = 2 * (UNITS + 1)              # both halves with their probes

@@ -25,7 +25,8 @@ import numpy as np
 
 from alfscpaprims import centroid
 from alfscpaprims.devices import CUTS, via_count
-from alfscpaprims.scpa6 import design, layout
+from alfscpaprims import design
+from alfscpaprims.scpa6 import layout
 from alfscpaprims.switch_slice import default_geometry
 from alfscpaprims.tech import RULES
 

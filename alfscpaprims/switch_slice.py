@@ -13,7 +13,7 @@ from dataclasses import dataclass
 
 from . import tech
 from .devices import Mos, box, contact_column, draw_mos, pin, tap
-from .scpa6 import design
+from . import design
 from .tech import RULES, snap
 
 VIA = RULES["V1.a"]

@@ -15,7 +15,7 @@ import klayout.db as db
 from . import tech
 from .devices import MIN_FINGER, Mos, box, draw_mos, pin, tap
 from .guard_ring import substrate_ring
-from .scpa6 import design
+from . import design
 from .tech import RULES, snap
 
 KINDS = ("n", "p")

@@ -3,7 +3,7 @@ deliberate tuner_step_missized fault."""
 
 import math
 
-from alfscpaprims.scpa6 import design
+from alfscpaprims import design
 
 
 def _sizes(sizes):

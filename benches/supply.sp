@@ -25,7 +25,7 @@ Supply bench: peak current and charge of the switch slices at full code, and one
 .param l_share={1/((2*3.14159265*f0)**2*units*c_unit)}
 .param rind={2*3.14159265*f0*l_share/10}
 
-* design counts: coded slices of each half, probes, and the decap of alfscpaprims.scpa6.design
+* design counts: coded slices of each half, probes, and the decap of alfscpaprims.design
 .param coded=63
 .param probes=2
 .param decap_w=12u

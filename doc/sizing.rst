@@ -5,7 +5,7 @@ The array is sized from the thesis equations for one array driven by two wavefor
 Efficiency Switched-Capacitor Power Amplifier with Real-Time Calibration for Harmonic
 Suppression", section 2.4), with the series losses and the gate drive added. Everything below
 lives in ``alfscpaprims.sizing``, and ``python -m alfscpaprims.sizing`` prints the tables of
-this page. The chosen numbers are in ``alfscpaprims.scpa6.design``.
+this page. The chosen numbers are in ``alfscpaprims.design``.
 
 Design point
 ------------

@@ -7,7 +7,7 @@ from alfscpaprims import centroid, checks, tech
 from alfscpaprims.capacitor_array import ArrayGeometry, draw_cap_array
 from alfscpaprims.devices import MimUnit, via_count
 from alfscpaprims.guard_ring import substrate_ring
-from alfscpaprims.scpa6 import design
+from alfscpaprims import design
 
 
 def labels(layout, cell, name):

@@ -2,7 +2,7 @@ import pytest
 
 from alfscpaprims import centroid
 from alfscpaprims.centroid import PROBE, build_map, centroid as centre_of
-from alfscpaprims.scpa6 import design
+from alfscpaprims import design
 
 COLUMNS, ROWS, BITS = design.COLUMNS, design.ROWS, design.BITS
 CENTRE = ((COLUMNS - 1) / 2, (ROWS - 1) / 2)

@@ -10,7 +10,7 @@ import pytest
 
 from alfscpaprims import sampler, tech
 from alfscpaprims.devices import MIN_FINGER, Mos, draw_mos, tap
-from alfscpaprims.scpa6 import design
+from alfscpaprims import design
 from alfscpaprims.switch_slice import SliceGeometry, default_geometry, draw_switch_slice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -180,3 +180,15 @@ def test_slice_geometry_refuses_what_it_cannot_draw(change, message):
     with pytest.raises(ValueError, match=message):
         replace(default_geometry(), **change).check()
     default_geometry().check()
+
+
+def test_no_cell_imports_the_assembly():
+    """The cells read the design table from alfscpaprims.design, never from the scpa6 package."""
+    import pathlib
+    import re
+    package = pathlib.Path(__file__).resolve().parents[1] / "alfscpaprims"
+    cells = ["capacitor_array", "centroid", "devices", "guard_ring", "lo_tree", "sampler", "switch_slice",
+             "tech", "tuner", "design"]
+    for name in cells:
+        text = (package / f"{name}.py").read_text()
+        assert not re.search(r"^\s*(from|import)\s+\S*scpa6", text, re.MULTILINE), name

@@ -10,7 +10,7 @@ import pytest
 
 from alfscpaprims import centroid, lo_tree, tech
 from alfscpaprims.devices import box
-from alfscpaprims.scpa6 import design
+from alfscpaprims import design
 from alfscpaprims.switch_slice import draw_switch_slice
 from tests.test_schematic import ROOT, match_mos, netlisted, spice_number, subckt_devices
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from alfscpaprims.scpa6 import design
+from alfscpaprims import design
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "xschem_netlist.sh"

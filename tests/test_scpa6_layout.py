@@ -7,7 +7,8 @@ import pytest
 
 from alfscpaprims import centroid, lo_tree, tech
 from alfscpaprims.capacitor_array import ArrayGeometry
-from alfscpaprims.scpa6 import design, layout as scpa6
+from alfscpaprims import design
+from alfscpaprims.scpa6 import layout as scpa6
 from alfscpaprims.tech import RULES
 
 PORTS = (["LO_A", "LO_B", "TOP", "PROBE_A", "PROBE_B", "VDD", "VSS"]

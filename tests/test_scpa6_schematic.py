@@ -6,7 +6,8 @@ from collections import defaultdict
 import pytest
 
 from alfscpaprims import centroid, lo_tree
-from alfscpaprims.scpa6 import design, schematic
+from alfscpaprims import design
+from alfscpaprims.scpa6 import schematic
 from tests.test_lo_tree import PORTS as TREE_PORTS, ROWS as TREE_ROWS
 from tests.test_schematic import (ROOT, expand, expanded_ports, logical_lines, match_mos, netlisted,
                                   replace_line)

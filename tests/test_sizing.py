@@ -6,7 +6,7 @@ import pytest
 
 from alfscpaprims import sizing
 from alfscpaprims.measure import ideal
-from alfscpaprims.scpa6 import design
+from alfscpaprims import design
 
 CASES = Path(__file__).resolve().parent / "cases"
 

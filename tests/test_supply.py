@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from alfscpaprims import supply
-from alfscpaprims.scpa6 import design, layout
+from alfscpaprims import design
+from alfscpaprims.scpa6 import layout
 from alfscpaprims.supply import Grid, Metal, SupplyError
 from alfscpaprims.switch_slice import default_geometry
 

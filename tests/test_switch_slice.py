@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from alfscpaprims.scpa6 import design
+from alfscpaprims import design
 from tests.test_schematic import ROOT, logical_lines, match_mos, netlisted, spice_number, subckt_devices
 
 DECK = ROOT / "benches" / "slice.sp"

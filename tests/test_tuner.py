@@ -11,7 +11,7 @@ import pytest
 
 from alfscpaprims import tech, tuner
 from alfscpaprims.devices import MIN_FINGER, Mos, box
-from alfscpaprims.scpa6 import design
+from alfscpaprims import design
 from alfscpaprims.tuner import equal_step_sizes, sized_mos, tuner_sizes
 from tests.test_schematic import ROOT, logical_lines, mos_values, netlisted, spice_number, subckt_devices
 

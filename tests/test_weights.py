@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from alfscpaprims.measure import weights
-from alfscpaprims.scpa6.design import CODED_UNITS, UNIT_L, UNIT_W
+from alfscpaprims.design import CODED_UNITS, UNIT_L, UNIT_W
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases"))

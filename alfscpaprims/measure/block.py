@@ -12,7 +12,7 @@ import numpy as np
 from alfscpaprims.encoder import STATES, nmos_code
 from alfscpaprims.measure import MeasureError, report
 from alfscpaprims.measure.duty import centres, edges, phase, wrap
-from alfscpaprims.scpa6.design import BITS
+from alfscpaprims.design import BITS
 
 DATA = "block.data"
 SETUP = "block.setup"

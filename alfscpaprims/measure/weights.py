@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from alfscpaprims.measure import MeasureError, report, run_ngspice
-from alfscpaprims.scpa6.design import BITS, CODED_UNITS
+from alfscpaprims.design import BITS, CODED_UNITS
 
 DATA = "weights.data"
 HALVES = ("a", "b")

@@ -19,7 +19,7 @@ from ..guard_ring import substrate_ring
 from ..switch_slice import draw_switch_slice
 from ..tech import RULES, snap, um
 from ..tuner import draw_tuner
-from . import design
+from .. import design
 
 PX, PY = design.PITCH_X, design.PITCH_Y
 COLUMNS, ROWS = design.COLUMNS, design.ROWS

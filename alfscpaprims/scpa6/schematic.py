@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import centroid, lo_tree, tuner
-from . import design
+from .. import design
 
 CELL = "scpa6"
 VERSION = "v {xschem version=3.4.7 file_version=1.2}"

@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from alfscpaprims.scpa6.design import BITS, COLUMNS, ROWS, UNIT_L, UNIT_W
+from alfscpaprims.design import BITS, COLUMNS, ROWS, UNIT_L, UNIT_W
 
 HALVES = ("A", "B")
 

@@ -217,7 +217,7 @@ the generator.
 | alfscpaprims/lef.py | LEF abstracts from the drawn layout |
 | alfscpaprims/checks.py | the project's own layout rule check (dummy ring, guard ring) |
 | alfscpaprims/measure/ | post-processing of bench output |
-| alfscpaprims/scpa6/design.py | the design point of SCPA6 |
+| alfscpaprims/design.py | the design point of SCPA6, read by every cell and the assembly |
 | alfscpaprims/scpa6/layout.py | the cell scpa6 |
 | alfscpaprims/scpa6/schematic.py | the xschem schematic and symbol of scpa6 |
 | alfscpaprims/scpa6/floorplan.py | the floorplan picture of doc/scpa6.rst |
