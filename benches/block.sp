@@ -91,17 +91,22 @@ Rload load vss {rl}
 
 * Only the written vectors are kept. Saving every node of the rc extraction would cost
 * hundreds of MB. xdut.a0 and xdut.b0 are the bottom plates of the two LSB units, which
-* carry their share of the series current, unlike the probes.
+* carry their share of the series current, unlike the probes. xdut.a5[0] and xdut.b5[1] are
+* the point-symmetric MSB pair next to the array's centre column, for codes with the LSBs off.
+* Their names need quotes, because v() reads the brackets as an index.
 .control
 save v(lo_a) v(lo_b) v(probe_a) v(probe_b) v(xdut.a0) v(xdut.b0) v(load) v(vdd) i(vdd) i(vlo_a) i(vlo_b)
++ "xdut.a5[0]" "xdut.b5[1]"
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(dca0) v(dca1) v(dca2) v(dca3) v(dfa0) v(dfa1) v(dfa2) v(dfa3) v(dfa4) v(dfa5) v(dfa6)
 + v(dcb0) v(dcb1) v(dcb2) v(dcb3) v(dfb0) v(dfb1) v(dfb2) v(dfb3) v(dfb4) v(dfb5) v(dfb6)
 run
+let msb_a = "xdut.a5[0]"
+let msb_b = "xdut.b5[1]"
 set wr_vecnames
 set wr_singlescale
 wrdata block.data v(lo_a) v(lo_b) v(probe_a) v(probe_b) v(xdut.a0) v(xdut.b0) v(load) v(vdd)
-+ i(vdd) i(vlo_a) i(vlo_b)
++ i(vdd) i(vlo_a) i(vlo_b) msb_a msb_b
 
 * static pins and the load, once each
 echo "rl = $&rl" > block.setup

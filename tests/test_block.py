@@ -59,15 +59,16 @@ def supply_spikes(base, height, width, end):
 
 
 def run(duty=(0.51, 0.52), error=2.0, units=(0.50, 0.53), unit_error=12.0, load=(0.4, 50e-12),
-        current=(0.05, 0.1, 40e-12), end=END, drop=None):
+        current=(0.05, 0.1, 40e-12), end=END, drop=None, msb=(0.49, 0.54), msb_error=9.0):
     """Waveforms of a run as {vector: (times, levels)}, and the run's end.
 
-    error and unit_error are the B-A phase errors in degrees at the probes and the LSB units,
-    and drop removes the probe A pulse that rises at that time."""
+    error, unit_error and msb_error are the B-A phase errors in degrees at the probes, the LSB
+    units and the MSB pair, and drop removes the probe A pulse that rises at that time."""
     lead = TLO + LATENCY
     shift = PERIOD / 6
     waves = {"lo_a": pulse_train(TLO, 0.5, end, RAMP), "lo_b": pulse_train(TLO + shift, 0.5, end, RAMP)}
-    for names, duties, skew in ((("probe_a", "probe_b"), duty, error), (("xdut.a0", "xdut.b0"), units, unit_error)):
+    for names, duties, skew in ((("probe_a", "probe_b"), duty, error), (("xdut.a0", "xdut.b0"), units, unit_error),
+                                (("msb_a", "msb_b"), msb, msb_error)):
         # the pulse centres sit (60 + skew) degrees apart
         centre_b = shift + skew / 360 * PERIOD
         waves[names[0]] = pulse_train(lead, duties[0], end)
@@ -86,7 +87,8 @@ def run(duty=(0.51, 0.52), error=2.0, units=(0.50, 0.53), unit_error=12.0, load=
 
 
 def columns():
-    return [f"v({name})" for name in block.VOLTAGES] + [f"i({name})" for name in block.CURRENTS]
+    return ([f"v({name})" for name in block.VOLTAGES] + [f"i({name})" for name in block.CURRENTS]
+            + list(block.PLAIN))
 
 
 def write(folder, waves, end, states=(15, 16), code=63, rl=4.0, pins=None):
@@ -146,6 +148,9 @@ def test_figures_of_known_waveforms(tmp_path, capsys):
     assert found["unit_duty_a_pct"] == pytest.approx(50.0, abs=1e-4)
     assert found["unit_duty_b_pct"] == pytest.approx(53.0, abs=1e-4)
     assert found["unit_phase_error_deg"] == pytest.approx(12.0, abs=1e-4)
+    assert found["msb_duty_a_pct"] == pytest.approx(49.0, abs=1e-4)
+    assert found["msb_duty_b_pct"] == pytest.approx(54.0, abs=1e-4)
+    assert found["msb_phase_error_deg"] == pytest.approx(9.0, abs=1e-4)
 
     idd = base + height * width / 2 / PERIOD
     assert found["idd_avg_ma"] == pytest.approx(1e3 * idd, rel=1e-5)
@@ -164,11 +169,12 @@ def test_figures_of_known_waveforms(tmp_path, capsys):
 
 @pytest.mark.parametrize("skew, expected", [(-5.0, -5.0), (65.0, 65.0), (-100.0, -100.0)])
 def test_phase_error_in_both_directions(tmp_path, capsys, skew, expected):
-    write(tmp_path, *run(error=skew, unit_error=-skew))
+    write(tmp_path, *run(error=skew, unit_error=-skew, msb_error=skew / 2))
     code, found, err = measure(tmp_path, capsys)
     assert code == 0, err
     assert found["phase_error_deg"] == pytest.approx(expected, abs=1e-4)
     assert found["unit_phase_error_deg"] == pytest.approx(-expected, abs=1e-4)
+    assert found["msb_phase_error_deg"] == pytest.approx(expected / 2, abs=1e-4)
 
 
 @pytest.mark.parametrize("states, code", [((0, 39), 1), ((39, 0), 32), ((8, 23), 37)])
@@ -178,6 +184,7 @@ def test_states_and_code_from_the_pins(tmp_path, capsys, states, code):
     assert status == 0, err
     assert (found["a_state"], found["b_state"], found["code"]) == (*states, code)
     assert ("unit_phase_error_deg" in found) == bool(code & 1)
+    assert ("msb_phase_error_deg" in found) == bool(code & 32)
 
 
 # a real run against the model
@@ -248,7 +255,8 @@ def _replace_line(number, change):
     (lambda text: text.replace("v(load)", "v(lode)", 1), "no v(load)"),
     (lambda text: text.replace("i(vdd)", "i(vdd2)", 1), "no i(vdd)"),
     (lambda text: text.replace("time", "frequency", 1), "not time"),
-    (_replace_line(40, lambda line: line.rsplit(None, 1)[0]), "line 41 has 11 columns"),
+    (_replace_line(40, lambda line: line.rsplit(None, 1)[0]), "line 41 has 13 columns"),
+    (lambda text: text.replace("msb_b", "msb_c", 1), "no msb_b"),
     (_replace_line(40, lambda line: line.replace("e", "x", 1)), "not all numbers"),
     (_replace_line(40, lambda line: line.rsplit(None, 1)[0] + " nan"), "line 41 holds a value that is not finite"),
 ])
@@ -341,3 +349,30 @@ def test_command_reads_signoff_dir(tmp_path):
     done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 1 and done.stdout == ""
     assert len(done.stderr.splitlines()) == 1
+
+
+# INL at code 32 implied by the fundamentals at codes 63 and 32
+
+@pytest.mark.parametrize("full, half, expected", [(373.02, 199.37, 1.6719), (280.75, 155.21, 2.8290),
+                                                  (400.0, 400.0 * 32 / 63, 0.0), (400.0, 200.0, -0.5)])
+def test_implied_inl_by_hand(full, half, expected):
+    """The first block's runs at tt and ss_hot (design review, finding 14), a straight line, and a
+    half-code amplitude below the line."""
+    assert block.implied_inl(full, half) == pytest.approx(expected, abs=1e-4)
+
+
+def test_implied_inl_is_not_symmetric_in_its_inputs():
+    assert block.implied_inl(373.02, 199.37) > 1.6
+    assert block.implied_inl(199.37, 373.02) > 80
+
+
+@pytest.mark.parametrize("full, half", [(0.0, 199.37), (373.02, -1.0), (float("nan"), 199.37), (373.02, "199.37"),
+                                        (373.02, float("inf"))])
+def test_implied_inl_of_a_bad_fundamental_fails(full, half):
+    with pytest.raises(block.MeasureError):
+        block.implied_inl(full, half)
+
+
+def test_implied_inl_of_a_code_outside_the_range_fails():
+    with pytest.raises(block.MeasureError):
+        block.implied_inl(373.02, 199.37, code=63)

@@ -18,6 +18,7 @@ DATA = "block.data"
 SETUP = "block.setup"
 VOLTAGES = ("lo_a", "lo_b", "probe_a", "probe_b", "xdut.a0", "xdut.b0", "load", "vdd")
 CURRENTS = ("vdd", "vlo_a", "vlo_b")
+PLAIN = ("msb_a", "msb_b")
 CODE_PINS = tuple(f"code{bit}" for bit in range(BITS))
 PATHS = ("a", "b")
 LO_SKEW_DEG = 60.0
@@ -37,7 +38,7 @@ def tuner_pins(path):
     return tuple(f"dc{path}{bit}" for bit in range(4)) + tuple(f"df{path}{bit}" for bit in range(7))
 
 
-def read_data(path, voltages=VOLTAGES, currents=CURRENTS):
+def read_data(path, voltages=VOLTAGES, currents=CURRENTS, plain=PLAIN):
     """{name: samples} from a wrdata file, with i(NAME) stored as i_NAME; all finite and time in order."""
     path = Path(path)
     if not path.is_file():
@@ -48,7 +49,8 @@ def read_data(path, voltages=VOLTAGES, currents=CURRENTS):
     header = [word.lower() for word in lines[0]]
     if header[0] != "time":
         raise MeasureError(f"{path}: the header begins with {lines[0][0]}, not time")
-    wanted = {name: f"v({name})" for name in voltages} | {f"i_{name}": f"i({name})" for name in currents}
+    wanted = ({name: f"v({name})" for name in voltages} | {f"i_{name}": f"i({name})" for name in currents}
+              | {name: name for name in plain})
     missing = [column for column in wanted.values() if column not in header]
     if missing:
         raise MeasureError(f"{path}: the header has no {missing[0]}")
@@ -257,10 +259,26 @@ def figures(data, setup, earliest=None):
         duty_a, duty_b, phase_error = pair(units, ("xdut.a0", "xdut.b0"), period, start, stop)
         found |= {"unit_duty_a_pct": duty_a, "unit_duty_b_pct": duty_b, "unit_phase_error_deg": phase_error}
 
+    # the MSB units toggle only when B[5] is set
+    if code & 1 << (BITS - 1):
+        units = {name: edges(time, data[name], supply, name) for name in PLAIN}
+        duty_a, duty_b, phase_error = pair(units, PLAIN, period, start, stop)
+        found |= {"msb_duty_a_pct": duty_a, "msb_duty_b_pct": duty_b, "msb_phase_error_deg": phase_error}
+
     lo_phase = phase(centres(signals["lo_b"]), period) - phase(centres(signals["lo_a"]), period)
     found |= {"code": code, "a_state": states["a"], "b_state": states["b"], "rl_ohm": setup["rl"],
               "period_ps": 1e12 * period, "window_start_ns": 1e9 * start, "lo_phase_deg": wrap(lo_phase)}
     return found
+
+
+def implied_inl(full, half, code=32, top=2 ** BITS - 1):
+    """INL in LSB at code of an end-point fit through zero at code 0 and the full-code fundamental."""
+    for name, value in (("full-code", full), (f"code-{code}", half)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise MeasureError(f"the {name} fundamental is {value!r}, not a positive number")
+    if not 0 < code < top:
+        raise MeasureError(f"code {code} is not between 0 and {top}")
+    return top * half / full - code
 
 
 def measure(folder):
