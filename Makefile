@@ -62,7 +62,8 @@ build/gds/scpa6.gds: $(SOURCES) | $(VENV)/.installed
 	@mkdir -p $(@D)
 	$(PYTHON) -m alfscpaprims.scpa6.layout $@
 
-build/netlist/%.spice: xschem/%.sch xschem/*.sym scripts/xschem_netlist.sh
+# every schematic, because scpa6's netlist holds the subcircuits of the cells under it
+build/netlist/%.spice: xschem/%.sch xschem/*.sch xschem/*.sym scripts/xschem_netlist.sh
 	@mkdir -p $(@D) $(HOME)/.xschem
 	scripts/xschem_netlist.sh $* $(@D)
 

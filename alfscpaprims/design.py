@@ -34,8 +34,13 @@ NAND_P_FINGERS = 2
 SLICE_X = 0.585
 SLICE_Y = 0.05
 
-# LO tree: W is the total width of one device over its fingers, um, L = SLICE_L. Four
+# LO tree: W is the total width of one device over its fingers, um, L = SLICE_L. Six
 # inverters from the tuner to the leaves keep the path from LO pin to probe non-inverting.
+# The receiver is the only load the tuner's output stage sees through the route.
+TREE_RECEIVER_N_W = 5.0
+TREE_RECEIVER_P_W = 12.0
+TREE_PREDRIVER_N_W = 10.0
+TREE_PREDRIVER_P_W = 24.0
 TREE_INPUT_N_W = 15.0
 TREE_INPUT_P_W = 36.0
 TREE_FIRST_N_W = 40.0

@@ -229,11 +229,15 @@ def stage(n_width, p_width, tallest, rail=0.8):
     return inverter(n_width, p_width, math.ceil(n_width / tallest - 1e-9), math.ceil(p_width / tallest - 1e-9), rail)
 
 
+# The taper stages get short fingers, because both must fit between row 0's gate line and the
+# input stage when the trunk sits as high as the root allows.
+RECEIVER_INVERTER = inverter(design.TREE_RECEIVER_N_W, design.TREE_RECEIVER_P_W, 4, 5)
+PREDRIVER_INVERTER = inverter(design.TREE_PREDRIVER_N_W, design.TREE_PREDRIVER_P_W, 5, 10)
 INPUT_INVERTER = stage(design.TREE_INPUT_N_W, design.TREE_INPUT_P_W, COLUMN_FINGER)
 FIRST_INVERTER = stage(design.TREE_FIRST_N_W, design.TREE_FIRST_P_W, COLUMN_FINGER)
 TRUNK_INVERTER = stage(design.TREE_TRUNK_N_W, design.TREE_TRUNK_P_W, COLUMN_FINGER)
 ROW_INVERTER = stage(design.TREE_ROW_N_W, design.TREE_ROW_P_W, ROW_FINGER, rail=0.35)
-STAGES = (INPUT_INVERTER, FIRST_INVERTER, TRUNK_INVERTER)
+STAGES = (RECEIVER_INVERTER, PREDRIVER_INVERTER, INPUT_INVERTER, FIRST_INVERTER, TRUNK_INVERTER)
 
 
 @dataclass
@@ -242,6 +246,7 @@ class Placed:
 
     gate: tuple
     out_y: float
+    reach: tuple
     drains: list
     rails: dict
     activ: dict
@@ -308,7 +313,7 @@ def draw_inverter(cell, layout, inverter, x, y, gate_x, out_y=None, nmos_side="l
     for drain in drains:
         _cut(cell, layout, "Via1", drain, out_y)
     box(cell, layout, "Metal2", drains[0] - CAP, out_y - SIDE, drains[-1] + CAP, out_y + SIDE)
-    return Placed(gate=(gate_x, y), out_y=out_y, drains=drains, rails=rails,
+    return Placed(gate=(gate_x, y), out_y=out_y, reach=(snap(low), snap(high)), drains=drains, rails=rails,
                   activ={key: found.activ for key, found in shapes.items()},
                   bottom=snap(y - STRAP_HALF), top=snap(y + inverter.top))
 
@@ -325,7 +330,7 @@ class Column:
     row_gate: float
     lanes: tuple          # x3, x2, x1 of the trunk-to-row tree
     spine: tuple
-    stages: float         # centre of the N-P gap of the input, first and trunk inverters
+    stages: float         # centre of the N-P gap of the stages from IN to the trunk
     ring_left: float
 
 
@@ -381,6 +386,32 @@ def root_y():
     return snap(sum(row_gate_y(row) for row in range(design.ROWS)) / design.ROWS)
 
 
+def drain_floor(inverter):
+    """Height of the lowest drain join above the inverter's gate line."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    placed = draw_inverter(layout.create_cell("scratch"), layout, inverter, 0.0, 0.0, 0.0)
+    return snap(placed.reach[0])
+
+
+def stage_gates():
+    """Gate lines of the column's stages, in STAGES order.
+
+    The trunk's drains are joined at the root's height as low on their strips as a via goes,
+    and every other stage is stacked below the one it drives."""
+    gates = [snap(root_y() - drain_floor(TRUNK_INVERTER))]
+    for below in reversed(STAGES[:-1]):
+        gates.insert(0, snap(gates[0] - below.step))
+    if gates[0] < row_gate_y(0) - 1e-9:
+        raise AssertionError(f"the receiver's gate line at {gates[0]} falls below row 0's")
+    return gates
+
+
+def input_point():
+    """The centre of the IN pin's outer edge, where the tuner's route lands."""
+    return column_plan().ring_left, stage_gates()[0]
+
+
 def draw_buffers(cell, layout, plan):
     """Draw the buffer column; returns the output tap (Via2 centre) of every row inverter."""
     x3, x2, x1 = plan.lanes
@@ -415,14 +446,12 @@ def draw_buffers(cell, layout, plan):
     if abs(root - root_y()) > 1e-9:
         raise AssertionError("the row tree's root is off the rows' centre")
 
-    # trunk level with the root, first and input stacked below it
-    trunk_y = snap(root - ACTIV_OFFSET - TRUNK_INVERTER.nmos.width / 2)
-    trunk = draw_inverter(cell, layout, TRUNK_INVERTER, plan.stages, trunk_y, plan.stages, out_y=root)
-    first_y = snap(trunk_y - FIRST_INVERTER.step)
-    first = draw_inverter(cell, layout, FIRST_INVERTER, plan.stages, first_y, plan.stages)
-    input_y = snap(first_y - INPUT_INVERTER.step)
-    entry = draw_inverter(cell, layout, INPUT_INVERTER, plan.stages, input_y, plan.stages)
-    stages = [entry, first, trunk]
+    # taper, input and first stages stacked under the trunk
+    stages = []
+    for inverter, gate_y in zip(STAGES, stage_gates()):
+        out_y = root if inverter is TRUNK_INVERTER else None
+        stages.append(draw_inverter(cell, layout, inverter, plan.stages, gate_y, plan.stages, out_y=out_y))
+    entry, trunk = stages[0], stages[-1]
 
     # each stage's output up to the next gate, trunk output to the root
     for driver, load in zip(stages, stages[1:]):

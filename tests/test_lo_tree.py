@@ -19,8 +19,12 @@ PORTS = ["IN", *ROWS, "VDD", "VSS"]
 
 # model, drain, gate, source, bulk, total width in um, fingers
 DEVICES = [
-    ("sg13_lv_nmos", "input", "IN", "VSS", "VSS", design.TREE_INPUT_N_W, 2),
-    ("sg13_lv_pmos", "input", "IN", "VDD", "VDD", design.TREE_INPUT_P_W, 4),
+    ("sg13_lv_nmos", "receiver", "IN", "VSS", "VSS", design.TREE_RECEIVER_N_W, 4),
+    ("sg13_lv_pmos", "receiver", "IN", "VDD", "VDD", design.TREE_RECEIVER_P_W, 5),
+    ("sg13_lv_nmos", "predriver", "receiver", "VSS", "VSS", design.TREE_PREDRIVER_N_W, 5),
+    ("sg13_lv_pmos", "predriver", "receiver", "VDD", "VDD", design.TREE_PREDRIVER_P_W, 10),
+    ("sg13_lv_nmos", "input", "predriver", "VSS", "VSS", design.TREE_INPUT_N_W, 2),
+    ("sg13_lv_pmos", "input", "predriver", "VDD", "VDD", design.TREE_INPUT_P_W, 4),
     ("sg13_lv_nmos", "first", "input", "VSS", "VSS", design.TREE_FIRST_N_W, 4),
     ("sg13_lv_pmos", "first", "input", "VDD", "VDD", design.TREE_FIRST_P_W, 9),
     ("sg13_lv_nmos", "trunk", "first", "VSS", "VSS", design.TREE_TRUNK_N_W, 8),
@@ -31,7 +35,8 @@ DEVICES = [
 )]
 
 # Magic extracts every finger as a transistor of its own, and the duty bench runs two trees.
-TRANSISTOR_BUDGET = 110
+# The taper's short fingers took it from 110 to 135.
+TRANSISTOR_BUDGET = 135
 
 
 def tree_problems(text):
@@ -162,6 +167,11 @@ def test_reference_netlist_passes():
     (f"w={design.TREE_TRUNK_N_W}u", f"w={design.TREE_TRUNK_N_W * 1.001}u"),
     (f"w={design.TREE_TRUNK_P_W}u", f"w={design.TREE_TRUNK_P_W * 0.999}u"),
     (f"w={design.TREE_INPUT_N_W}u", f"w={design.TREE_INPUT_N_W * 1.001}u"),
+    (f"w={design.TREE_RECEIVER_P_W}u", f"w={design.TREE_RECEIVER_P_W * 0.999}u"),
+    (f"w={design.TREE_PREDRIVER_N_W}u", f"w={design.TREE_PREDRIVER_N_W * 1.001}u"),
+    ("input predriver VSS VSS", "input IN VSS VSS"),
+    ("predriver receiver VDD VDD", "predriver IN VDD VDD"),
+    ("receiver IN VSS VSS", "receiver predriver VSS VSS"),
     ("ng=8 m=1", "ng=7 m=1"),
     ("ng=8 m=1", "ng=8 m=2"),
     (f"l={design.SLICE_L}u ng=8", f"l={design.SLICE_L * 1.01}u ng=8"),
@@ -185,6 +195,7 @@ def test_bad_device_or_port_is_caught(old, new):
     reference_netlist() + reference_netlist(),
     "\n".join(line for line in reference_netlist().splitlines() if not line.startswith("XM5 ")),
     "\n".join(line for line in reference_netlist().splitlines() if not line.startswith(("XM0 ", "XM1 "))),
+    "\n".join(line for line in reference_netlist().splitlines() if not line.startswith(("XM2 ", "XM3 "))),
     reference_netlist().replace(".ends", "XM99 LEAF0 trunk VSS VSS sg13_lv_nmos w=14.0u l=0.13u ng=2 m=1\n.ends"),
 ])
 def test_missing_or_garbled_netlist_is_caught(text):
@@ -216,6 +227,43 @@ def test_channels_of_a_hand_drawn_device():
         box(cell, layout, "GatPoly", x, -0.2, x + 0.13, 1.2)
     assert channel_count(layout, cell) == 2
     assert channel_count(layout, layout.create_cell("empty")) == 0
+
+
+# Taper and IN
+
+def test_stages_stack_from_row_zero_to_the_root():
+    gates = lo_tree.stage_gates()
+    assert len(gates) == len(lo_tree.STAGES) == 5
+    for below, (low, high) in zip(lo_tree.STAGES, zip(gates, gates[1:])):
+        assert high - low == pytest.approx(below.step, abs=1e-9)
+    assert gates[0] >= lo_tree.row_gate_y(0) - 1e-9
+    assert gates[-1] + lo_tree.drain_floor(lo_tree.TRUNK_INVERTER) == pytest.approx(lo_tree.root_y(), abs=1e-9)
+
+
+@pytest.mark.parametrize("past, fails", [(0.0, False), (0.01, True)])
+def test_a_taper_below_row_zero_is_caught(monkeypatch, past, fails):
+    room = lo_tree.stage_gates()[0] - lo_tree.row_gate_y(0)
+    root = lo_tree.root_y()
+    monkeypatch.setattr(lo_tree, "root_y", lambda: root - room - past)
+    if fails:
+        with pytest.raises(AssertionError, match="below row 0"):
+            lo_tree.stage_gates()
+    else:
+        assert lo_tree.stage_gates()[0] == pytest.approx(lo_tree.row_gate_y(0), abs=1e-9)
+
+
+def test_in_pin_is_where_the_route_lands(drawn):
+    layout, cell = drawn
+    x, y = lo_tree.input_point()
+    texts = [shape.text for shape in cell.shapes(tech.layer(layout, "Metal2.pin")).each()
+             if shape.is_text() and shape.text_string == "IN"]
+    assert len(texts) == 1
+    boxes = [shape.box for shape in cell.shapes(tech.layer(layout, "Metal2.pin")).each()
+             if shape.is_box() and shape.box.contains(db.Point(texts[0].x, texts[0].y))]
+    assert len(boxes) == 1
+    pin_box = boxes[0].to_dtype(tech.DBU)
+    assert pin_box.left == pytest.approx(x) and pin_box.center().y == pytest.approx(y)
+    assert y == pytest.approx(lo_tree.stage_gates()[0])
 
 
 # Leaves

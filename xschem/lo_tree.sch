@@ -4,7 +4,71 @@ K {}
 V {}
 S {}
 E {}
-T {Input, first and trunk inverters} -120 -520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -360 0 0 {name=MP_RECEIVER
+l=0.13u
+w=12u
+ng=5
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -240 0 0 {name=MN_RECEIVER
+l=0.13u
+w=5u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -620 -360 -640 -360 {lab=IN}
+N -640 -360 -640 -240 {lab=IN}
+N -640 -240 -620 -240 {lab=IN}
+N -680 -300 -640 -300 {lab=IN}
+N -580 -330 -580 -270 {lab=receiver}
+N -580 -300 -520 -300 {lab=receiver}
+N -580 -390 -580 -410 {lab=VDD}
+C {lab_pin.sym} -580 -410 0 1 {name=l101 sig_type=std_logic lab=VDD}
+N -580 -360 -550 -360 {lab=VDD}
+C {lab_pin.sym} -550 -360 0 1 {name=l102 sig_type=std_logic lab=VDD}
+N -580 -210 -580 -190 {lab=VSS}
+C {lab_pin.sym} -580 -190 0 1 {name=l103 sig_type=std_logic lab=VSS}
+N -580 -240 -550 -240 {lab=VSS}
+C {lab_pin.sym} -550 -240 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {ipin.sym} -680 -300 0 0 {name=p105 lab=IN}
+C {lab_pin.sym} -520 -300 0 1 {name=l106 sig_type=std_logic lab=receiver}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -360 0 0 {name=MP_PREDRIVER
+l=0.13u
+w=24u
+ng=10
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -240 0 0 {name=MN_PREDRIVER
+l=0.13u
+w=10u
+ng=5
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -320 -360 -340 -360 {lab=receiver}
+N -340 -360 -340 -240 {lab=receiver}
+N -340 -240 -320 -240 {lab=receiver}
+N -380 -300 -340 -300 {lab=receiver}
+N -280 -330 -280 -270 {lab=predriver}
+N -280 -300 -220 -300 {lab=predriver}
+N -280 -390 -280 -410 {lab=VDD}
+C {lab_pin.sym} -280 -410 0 1 {name=l107 sig_type=std_logic lab=VDD}
+N -280 -360 -250 -360 {lab=VDD}
+C {lab_pin.sym} -250 -360 0 1 {name=l108 sig_type=std_logic lab=VDD}
+N -280 -210 -280 -190 {lab=VSS}
+C {lab_pin.sym} -280 -190 0 1 {name=l109 sig_type=std_logic lab=VSS}
+N -280 -240 -250 -240 {lab=VSS}
+C {lab_pin.sym} -250 -240 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -380 -300 0 0 {name=l111 sig_type=std_logic lab=receiver}
+C {lab_pin.sym} -220 -300 0 1 {name=l112 sig_type=std_logic lab=predriver}
+T {Receiver, predriver, input, first and trunk inverters} -720 -520 0 0 0.3 0.3 {}
 T {Row inverters, one per core row. Each output is named after the first leaf of its row} 1080 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=MP_INPUT
 l=0.13u
@@ -22,10 +86,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N -20 -360 -40 -360 {lab=IN}
-N -40 -360 -40 -240 {lab=IN}
-N -40 -240 -20 -240 {lab=IN}
-N -80 -300 -40 -300 {lab=IN}
+N -20 -360 -40 -360 {lab=predriver}
+N -40 -360 -40 -240 {lab=predriver}
+N -40 -240 -20 -240 {lab=predriver}
+N -80 -300 -40 -300 {lab=predriver}
 N 20 -330 20 -270 {lab=input}
 N 20 -300 80 -300 {lab=input}
 N 20 -390 20 -410 {lab=VDD}
@@ -36,7 +100,7 @@ N 20 -210 20 -190 {lab=VSS}
 C {lab_pin.sym} 20 -190 0 1 {name=l3 sig_type=std_logic lab=VSS}
 N 20 -240 50 -240 {lab=VSS}
 C {lab_pin.sym} 50 -240 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {ipin.sym} -80 -300 0 0 {name=p5 lab=IN}
+C {lab_pin.sym} -80 -300 0 0 {name=l5 sig_type=std_logic lab=predriver}
 C {lab_pin.sym} 80 -300 0 1 {name=l6 sig_type=std_logic lab=input}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -360 0 0 {name=MP_FIRST
 l=0.13u

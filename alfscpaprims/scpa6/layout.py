@@ -374,7 +374,7 @@ def _tuners(top, layout, b_trans):
     ring_box = db.DBox(0.0, 0.0, 32.14, 11.84)
     if abs(bbox.left + 0.1) > 1e-6 or abs(bbox.bottom + 0.1) > 1e-6:
         raise AssertionError(f"unexpected tuner outline {bbox}")
-    tree_in_a = (-44.73, 2.34)
+    tree_in_a = lo_tree.input_point()
     tree_in_b = b_trans * db.DPoint(*tree_in_a)
     tree_in_b = (snap(tree_in_b.x), snap(tree_in_b.y))
     gap = design.TUNER_GAP
