@@ -16,22 +16,31 @@ UNIT_W = 5.35
 UNIT_L = 5.35
 
 # unit cell pitch, um
-PITCH_X = 7.6
-PITCH_Y = 8.6
+PITCH_X = 10.79
+PITCH_Y = 11.6
 
-# switch slice: W is the total width of one device over its fingers, um
+# switch slice: W is the total width of one device over its fingers, um. The NAND drives a taper
+# of three inverters (first, second and the output inverter INV), so OUT = LO AND EN.
 SLICE_L = 0.13
-INV_N_W = 5.0
-INV_N_FINGERS = 2
-INV_P_W = 12.0
-INV_P_FINGERS = 4
+FIRST_N_W = 5.0
+FIRST_N_FINGERS = 2
+FIRST_P_W = 12.0
+FIRST_P_FINGERS = 2
+SECOND_N_W = 10.0
+SECOND_N_FINGERS = 4
+SECOND_P_W = 24.0
+SECOND_P_FINGERS = 4
+INV_N_W = 20.0
+INV_N_FINGERS = 8
+INV_P_W = 48.0
+INV_P_FINGERS = 8
 NAND_N_W = 5.0                       # each of the two series devices
 NAND_N_FINGERS = 2
 NAND_P_W = 6.0                       # each of the two parallel devices
 NAND_P_FINGERS = 2
 
 # switch slice placement in its unit cell, lower-left corner, um
-SLICE_X = 0.585
+SLICE_X = 0.0
 SLICE_Y = 0.05
 
 # LO tree: W is the total width of one device over its fingers, um, L = SLICE_L. Four
@@ -77,7 +86,7 @@ COLLECTOR_W = 3.0
 
 # code enables: Metal3 tracks in the band under each core row, Metal4 buses in the left dummy column
 ENABLE_PITCH = 0.41
-ENABLE_X = 1.15                      # the enable riser, from the slice's left edge
+ENABLE_X = 0.97                      # the enable riser, from the slice's left edge
 
 # NMOS decoupling under every unit of the bottom and top dummy rows, and the same device in the
 # free corners of the block: gate on VDD, drain, source and bulk on VSS

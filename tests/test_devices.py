@@ -149,11 +149,15 @@ def test_slice_gates_match_the_design(slice_cell):
     found = gates(layout, cell)
     n_gates = [(length, width) for length, width, in_well in found if not in_well]
     p_gates = [(length, width) for length, width, in_well in found if in_well]
-    assert len(n_gates) == design.INV_N_FINGERS + 2 * design.NAND_N_FINGERS
-    assert len(p_gates) == design.INV_P_FINGERS + 2 * design.NAND_P_FINGERS
+    inverters_n = (design.FIRST_N_W, design.SECOND_N_W, design.INV_N_W)
+    inverters_p = (design.FIRST_P_W, design.SECOND_P_W, design.INV_P_W)
+    assert len(n_gates) == (design.FIRST_N_FINGERS + design.SECOND_N_FINGERS + design.INV_N_FINGERS
+                            + 2 * design.NAND_N_FINGERS)
+    assert len(p_gates) == (design.FIRST_P_FINGERS + design.SECOND_P_FINGERS + design.INV_P_FINGERS
+                            + 2 * design.NAND_P_FINGERS)
     assert all(length == pytest.approx(design.SLICE_L) for length, _, _ in found)
-    assert sum(width for _, width in n_gates) == pytest.approx(design.INV_N_W + 2 * design.NAND_N_W)
-    assert sum(width for _, width in p_gates) == pytest.approx(design.INV_P_W + 2 * design.NAND_P_W)
+    assert sum(width for _, width in n_gates) == pytest.approx(sum(inverters_n) + 2 * design.NAND_N_W)
+    assert sum(width for _, width in p_gates) == pytest.approx(sum(inverters_p) + 2 * design.NAND_P_W)
 
 
 def test_slice_fits_under_one_unit(slice_cell):
@@ -171,10 +175,16 @@ def test_slice_pins(slice_cell):
 
 
 @pytest.mark.parametrize("change, message", [
-    (dict(inv_n=Mos("nmos", 2.5, fingers=3)), "even"),
+    (dict(stages=((Mos("nmos", 2.5, fingers=3), Mos("pmos", 6.0, fingers=3)),)), "even"),
+    (dict(stages=((Mos("nmos", 2.5, fingers=2), Mos("pmos", 6.0, fingers=4)),)), "as many NMOS"),
+    (dict(stages=((Mos("nmos", 3.0, fingers=2), Mos("pmos", 6.0, fingers=2)),)), "as wide as the NAND"),
+    (dict(stages=((Mos("nmos", 2.5, fingers=2), Mos("pmos", 2.5, fingers=2)),)), "shorter than the NAND"),
+    (dict(stages=((Mos("nmos", 2.5, fingers=2), Mos("pmos", 6.0, length=0.15, fingers=2)),)), "one length"),
     (dict(nand_n=Mos("nmos", 2.5, fingers=2)), "four gates"),
-    (dict(nand_p=Mos("pmos", 3.0, length=0.15, fingers=4)), "line their gates"),
     (dict(band=1.15), "band"),
+    (dict(n_joint=2.2), "NMOS drains"),
+    (dict(p_joint=0.3), "PMOS drains"),
+    (dict(out_y=10.4), "OUT"),
 ])
 def test_slice_geometry_refuses_what_it_cannot_draw(change, message):
     with pytest.raises(ValueError, match=message):
