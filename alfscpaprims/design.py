@@ -94,7 +94,7 @@ DECAP_W = 12.0                       # total over the fingers
 DECAP_L = 1.2
 DECAP_FINGERS = 4
 DECAP_ROW_COUNT = 36
-DECAP_FILL = ((5, 3), (4, 3), (4, 4))   # columns and rows of the three fields: left, middle, right
+DECAP_FILL = ((4, 3), (5, 3), (3, 4))   # columns and rows of the three fields: left, middle, right
 DECAP_COUNT = DECAP_ROW_COUNT + sum(columns * rows for columns, rows in DECAP_FILL)
 DECAP_PITCH_Y = 5.6
 

@@ -11,16 +11,17 @@ from .capacitor_array import ArrayGeometry
 from .devices import Mos, box, draw_mos, pin, tap
 from .guard_ring import substrate_ring
 from . import design
-from .switch_slice import draw_switch_slice
+from .switch_slice import default_geometry, draw_switch_slice
 from .tech import RULES, snap
 
 HALF = "A"
-X_V = -0.1
+X_V = default_geometry().column(0)
 LEAF_X = snap(design.SLICE_X + X_V)
 
-# Every track of this half lies above the slices' LO line and every vertical in the gap left of
-# a slice, so the copy turned by 180 degrees for half B stays below the line. The first step is
-# a full track pitch because the turned copy's leaf pad sits under each L3 riser.
+# Every track of this half lies above the slices' LO line, so the copy turned by 180 degrees for
+# half B stays below the line. The verticals stand over a slice's first source column, clear of the
+# strap on the column boundary, and the root's over the middle of its slice. The first step is a full track pitch because the turned copy's leaf
+# pad sits under each L3 riser.
 TRACK_STEP = 0.41
 LEVELS = ("L3", "L2", "L1", "feed")
 STUB = (-0.5, 0.5)
@@ -43,7 +44,7 @@ TAP_ROOM = 1.2
 # VSS via stacks, which lie 4.47 to 6.37 um up each row as seen from this copy.
 ROW_GATE = 0.0
 ROW_OUT = 4.0
-JOG_X = -12.0
+JOG_X = snap(-design.PITCH_X - 4.4)
 
 
 # Sites and leaves

@@ -149,15 +149,17 @@ def series_power(code, load_ohm, r_ind, r_sw, vdd):
 
 # gate drive
 
-def switched_width(code, inv_n_w, inv_p_w, nand_n_w, nand_p_w, tree_factor=TREE_FACTOR):
+def switched_width(code, inv_n_w, inv_p_w, nand_n_w, nand_p_w, tree_factor=TREE_FACTOR, taper_w=0.0):
     """Gate width in um that the LO switches every cycle.
 
-    Each active slice switches its inverter and the NAND's two LO-input devices, and an
-    idle slice only the latter. The two probes are always enabled, so they are active at
-    every code. The trees and tuners are tree_factor times the LO-input width of all slices.
+    Each active slice switches its output inverter, the taper_w of inverters ahead of it and
+    the NAND's two LO-input devices, and an idle slice only the latter. The two probes are
+    always enabled, so they are active at every code. The trees and tuners are tree_factor
+    times the LO-input width of all slices.
     """
     code = _code(code)
-    inverter = _positive("inverter Wn", inv_n_w) + _positive("inverter Wp", inv_p_w)
+    inverter = (_positive("inverter Wn", inv_n_w) + _positive("inverter Wp", inv_p_w)
+                + _not_negative("taper width", taper_w))
     lo_input = _positive("NAND Wn", nand_n_w) + _positive("NAND Wp", nand_p_w)
     tree_factor = _not_negative("tree factor", tree_factor)
     active = 2 * code + PROBES
@@ -183,6 +185,7 @@ class DesignPoint:
     inv_p_w: float = design.INV_P_W
     nand_n_w: float = design.NAND_N_W
     nand_p_w: float = design.NAND_P_W
+    taper_w: float = design.FIRST_N_W + design.FIRST_P_W + design.SECOND_N_W + design.SECOND_P_W
     ron_n: float = RON_N
     ron_p: float = RON_P
     q_switch: float = Q_SWITCH
@@ -193,6 +196,7 @@ class DesignPoint:
                      "nand_n_w", "nand_p_w", "ron_n", "ron_p", "q_switch"):
             _positive(name, getattr(self, name))
         _not_negative("tree_factor", self.tree_factor)
+        _not_negative("taper_w", self.taper_w)
 
     @property
     def c_array(self):
@@ -260,7 +264,7 @@ def evaluate(point, code):
     r_sw = switch_resistance(code, point.r_n, point.r_p)
     c_in = input_capacitance(code, c_array)
     width = switched_width(code, point.inv_n_w, point.inv_p_w, point.nand_n_w, point.nand_p_w,
-                           point.tree_factor)
+                           point.tree_factor, point.taper_w)
     return Figures(
         code=code,
         c_in=c_in,
@@ -310,8 +314,9 @@ def search(load_ohms, inv_n_widths, ratios, target_dbm=TARGET_DBM, base=None):
     """The design point with the highest full-code efficiency whose full-code P_out reaches target_dbm.
 
     If no point reaches it, the point with the highest full-code P_out, and the choice says so.
-    The P/N ratio sets the inverter's Wp. The NAND scales with the inverter's total width,
-    keeping base's proportion, because its drive edge is what limits the switch at ss_hot.
+    The P/N ratio sets the inverter's Wp. The NAND and the taper scale with the inverter's
+    total width, keeping base's proportion, because the drive edge is what limits the switch at
+    ss_hot.
     Everything else comes from base. Equal
     figures fall to the smaller switch, then the larger R_L, so that the order of the
     lists never matters.
@@ -328,7 +333,8 @@ def search(load_ohms, inv_n_widths, ratios, target_dbm=TARGET_DBM, base=None):
             for ratio in ratios:
                 scale = inv_n_w * (1 + ratio) / (base.inv_n_w + base.inv_p_w)
                 point = replace(base, load_ohm=load_ohm, inv_n_w=inv_n_w, inv_p_w=ratio * inv_n_w,
-                                nand_n_w=scale * base.nand_n_w, nand_p_w=scale * base.nand_p_w)
+                                nand_n_w=scale * base.nand_n_w, nand_p_w=scale * base.nand_p_w,
+                                taper_w=scale * base.taper_w)
                 found.append((point, evaluate(point, UNITS)))
 
     def tie_break(point):
@@ -359,7 +365,8 @@ def _rows(point, codes):
 
 def _describe(point):
     return (f"R_L {point.load_ohm:g} Ohm, Q_L {point.loaded_q:g}, inductor Q {point.inductor_q:g}, "
-            f"inverter {point.inv_n_w:g}/{point.inv_p_w:g} um, NAND LO inputs "
+            f"inverter {point.inv_n_w:g}/{point.inv_p_w:g} um, taper {point.taper_w:g} um, "
+            f"NAND LO inputs "
             f"{point.nand_n_w:g}/{point.nand_p_w:g} um")
 
 

@@ -334,14 +334,16 @@ def collector_nodes(extracted, members, box):
 
 
 def source_nodes(extracted, members, net, grid=None):
-    """{(column, row): [rnode, ...]}: the net's terminals of every slice's inverter, left to right.
+    """{(column, row): [rnode, ...]}: the net's terminals of every slice's output inverter, left
+    to right.
 
     The devices are told apart by their place: a PMOS (VDD) or NMOS (VSS) whose gate lies in the
-    inverter's row and columns of a slice."""
+    output inverter's row and columns of a slice."""
     grid = grid or Grid()
     geometry = default_geometry()
-    kind, mos, bottom = (("pmos", geometry.inv_p, geometry.p_bottom) if net == "VDD"
-                         else ("nmos", geometry.inv_n, geometry.n_bottom))
+    kind, mos, bottom = (("pmos", geometry.stages[-1][1], geometry.p_bottom) if net == "VDD"
+                         else ("nmos", geometry.stages[-1][0], geometry.n_bottom))
+    span_left, span_right = geometry.output_span()
     found = {}
     for device in extracted.devices:
         if kind not in device.model:
@@ -351,7 +353,7 @@ def source_nodes(extracted, members, net, grid=None):
         x = device.x - column * grid.pitch_x - grid.slice_x
         y = device.y - row * grid.pitch_y - grid.slice_y
         if (0 <= column < grid.columns and 0 <= row < grid.rows
-                and geometry.inverter_x <= x <= geometry.inverter_x + mos.span
+                and span_left <= x <= span_right
                 and bottom - 0.01 <= y <= bottom + mos.width):
             found.setdefault((column, row), set()).update(name for name in device.terminals if name in members)
 
@@ -426,7 +428,7 @@ class Grid:
     slice_y: float = design.SLICE_Y
     rail_height: float = 0.6
     vss_rail: float = 0.3             # rail centres, slice-local
-    vdd_rail: float = 8.08
+    vdd_rail: float = default_geometry().vdd_rail
     strap_width: float = design.STRAP_W
     strap_right: float = design.STRAP_RIGHT
     collector_width: float = design.COLLECTOR_W
@@ -457,9 +459,7 @@ class Grid:
     def sources(self, net):
         """x of the inverter's source columns of every slice, slice-local: the PMOS's on VDD,
         the NMOS's on VSS. They carry the edge current."""
-        geometry = default_geometry()
-        mos = geometry.inv_p if net == "VDD" else geometry.inv_n
-        return [geometry.inverter_x + mos.column_x(index) for index in range(0, mos.fingers + 1, 2)]
+        return default_geometry().output_sources()
 
 
 def network(grid, net, currents, feed="bottom"):

@@ -79,6 +79,11 @@ class SliceGeometry:
     def height(self):
         return snap(self.p_top + RULES["pSD.i"] + 0.05 + self.tie_height + RULES["NW.e"])
 
+    @property
+    def vdd_rail(self):
+        """Centre of the VDD tie and its rail."""
+        return snap(self.height - RULES["NW.e"] - self.tie_height / 2)
+
     def column(self, index):
         return snap(self.left + self.row.column_x(index))
 
@@ -94,6 +99,16 @@ class SliceGeometry:
             found.append((start, start + n.fingers - 1))
             start += n.fingers
         return found
+
+    def output_sources(self):
+        """x of the output inverter's source columns, which carry the edge current."""
+        first, final = self.stage_gates()[-1]
+        return [self.column(index) for index in range(first, final + 2, 2)]
+
+    def output_span(self):
+        """From the output inverter's first source column to the end of the row."""
+        first, _ = self.stage_gates()[-1]
+        return self.column(first), snap(self.left + self.row.span)
 
     def check(self):
         if self.nand_n.fingers != 4 or self.nand_p.fingers != 4:

@@ -190,6 +190,9 @@ def recorded_run(path=CASES / "block_tt.txt"):
     return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.e]+)", lines[0])}
 
 
+@pytest.mark.xfail(strict=True, reason=(
+    "The recorded run is of the block with the first slice (inverter 5/12 um), and the model now "
+    "holds the taper's 20/48 um output inverter; a block run of the taper is needed."))
 def test_fundamental_of_the_extracted_block_against_sizing():
     """The report of ``signoff sim signoff/scpa6.toml block --corner tt --samples 0`` on the
     capacitance-only extraction with the 10 ps step (tests/cases/block_tt.txt).

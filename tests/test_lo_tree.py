@@ -226,7 +226,8 @@ def test_leaves_are_half_a_in_order():
     positions = [half_of_site(sites, point)[1] for point in points]
     assert positions == sorted(((c, r) for (c, r), site in sites.items() if site.half == "A"), key=lambda p: (p[1], p[0]))
     assert len(points) == 64 and positions[0] == (0, 0) and sites[(0, 0)].bit == centroid.PROBE
-    assert points[0] == pytest.approx((design.SLICE_X - 0.1, design.SLICE_Y + lo_tree.lo_y()))
+    # over the NAND's first source column, 0.46 um into the slice
+    assert points[0] == pytest.approx((design.SLICE_X + 0.46, design.SLICE_Y + lo_tree.lo_y()))
 
 
 def test_lo_height_comes_from_the_slice():

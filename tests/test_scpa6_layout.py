@@ -71,17 +71,24 @@ def test_free_x_clears_straps_and_taps(x):
     strap_right -= design.PITCH_X
     assert local - half >= strap_right + space - 1e-9
     assert local + half <= design.PITCH_X + strap_left - space + 1e-9
-    dummy_strap = (3.5, 4.1)
+    landing = ArrayGeometry().landing
+    dummy_strap = ((landing[0] + landing[2]) / 2 - 0.3, (landing[0] + landing[2]) / 2 + 0.3)
     assert local + half <= dummy_strap[0] - space + 1e-9 or local - half >= dummy_strap[1] + space - 1e-9
+    tap = scpa6.decap_geometry()[4][0]
+    assert local + half <= tap - 0.15 - space + 1e-9 or local - half >= tap + 0.15 + space - 1e-9
     assert abs(found - x) <= design.PITCH_X
 
 
 def test_free_x_picks_the_nearer_slot_either_side():
+    # slots 0.61 to 3.155 um (strap to decap tap), 4.475 to 4.585 (tap to dummy strap) and 6.205
+    # to 8.98 (dummy strap to the next strap) from the column's left boundary
     column = 5 * design.PITCH_X
     assert scpa6.free_x(column + 1.0) == pytest.approx(column + 1.0)
-    assert scpa6.free_x(column + 5.0) == pytest.approx(column + 5.0)
-    assert scpa6.free_x(column + 3.0) == pytest.approx(column + 1.5)
-    assert scpa6.free_x(column + 4.0) == pytest.approx(column + 4.65)
+    assert scpa6.free_x(column + 7.0) == pytest.approx(column + 7.0)
+    assert scpa6.free_x(column + 3.5) == pytest.approx(column + 3.155)
+    assert scpa6.free_x(column + 4.2) == pytest.approx(column + 4.475)
+    assert scpa6.free_x(column + 5.5) == pytest.approx(column + 6.205)
+    assert scpa6.free_x(column + 9.5) == pytest.approx(column + 8.98)
 
 
 def test_enable_band_clears_the_landing_and_tree_b():
@@ -163,7 +170,8 @@ def test_every_port_is_pinned_once(built):
 
 def test_fields_stay_inside_the_ring_and_clear_of_the_pins(built):
     layout, cell = built
-    tuners = scpa6.Tuners(0, 0, 0, 0, 0, -46.53, 161.5)
+    tree_left = scpa6.tree_input()[0]
+    tuners = scpa6.Tuners(0, 0, 0, 0, 0, tree_left - 1.8, lo_tree.b_shift()[0] - tree_left + 1.8)
     left, bottom, right = scpa6.block_inner(tuners)
     enable_right = scpa6.enable_bus_x(design.BITS - 1) + RULES["Mn.a"] / 2
     lo_a = min(instance.dcplx_trans.disp.x for instance in cell.each_inst()

@@ -88,7 +88,7 @@ def test_grid_straps_by_hand(monkeypatch):
 
     metal2 = Metal(0.103, -0.056, 3500e-6)
     straps = len(range(0, design.COLUMNS + 1, 2))
-    first = (design.SLICE_Y + 8.08) - (-design.PITCH_Y + 4.85)
+    first = (design.SLICE_Y + default_geometry().vdd_rail) - (-design.PITCH_Y + 4.85)
     lengths = [first] + [design.PITCH_Y] * (design.ROWS - 1)
     expected = 0.0
     for row, length in enumerate(lengths):
@@ -189,7 +189,7 @@ def test_missing_log_fails(tmp_path):
     (uniform(float("nan")), "VSS", "bottom"),
     (uniform(1e-3), "VCC", "bottom"),
     (uniform(1e-3), "VDD", "left"),
-    (uniform(1e-3), "VDD", 130.0),
+    (uniform(1e-3), "VDD", Grid().collector_span[1] + 0.1),
     (uniform(1e-3), "VDD", True),
 ])
 def test_bad_grid_input_fails(currents, net, feed):
@@ -312,21 +312,23 @@ def test_collector_chains_of_one_span_fail(tmp_path):
 
 
 def test_inverter_sources_of_one_slice():
-    """The NAND's sources and the wells are on the same nets, and only the inverter's count."""
+    """The NAND's and the first inverter's sources and the wells are on the same nets, and only the
+    output inverter's count."""
     extracted = supply.read_res_ext(CASES / "supply_slice.res.ext")
     grid = Grid(columns=1, rows=1)
     sources = supply.source_nodes(extracted, extracted.net("VDD"), "VDD", grid)
-    assert sources == {(0, 0): ["VDD.t0", "VDD.t1", "VDD.t2"]}
+    assert sources == {(0, 0): [f"VDD.t{index}" for index in range(5)]}
     sources = supply.source_nodes(extracted, extracted.net("VSS"), "VSS", grid)
-    assert sources == {(0, 0): ["VSS.t0", "VSS.t1"]}
+    assert sources == {(0, 0): [f"VSS.t{index}" for index in range(5)]}
 
 
 def test_slice_short_of_a_source_fails(tmp_path):
     path = tmp_path / "slice.res.ext"
     lines = (CASES / "supply_slice.res.ext").read_text().splitlines(keepends=True)
-    path.write_text("".join(line for line in lines if not line.startswith("device msubckt sg13_lv_pmos 1199")))
-    with pytest.raises(SupplyError, match="2 inverter sources"):
-        supply.source_nodes(supply.read_res_ext(path), {"VDD.t0", "VDD.t1", "VDD.t2"}, "VDD", Grid(columns=1, rows=1))
+    path.write_text("".join(line for line in lines if not line.startswith("device msubckt sg13_lv_pmos 1864")))
+    with pytest.raises(SupplyError, match="4 inverter sources"):
+        supply.source_nodes(supply.read_res_ext(path), {f"VDD.t{index}" for index in range(5)}, "VDD",
+                            Grid(columns=1, rows=1))
 
 
 def model_as_res_ext(grid, loads):
@@ -371,7 +373,7 @@ def test_model_written_as_res_ext_reads_back_the_model(tmp_path, capsys):
     path.write_text(model_as_res_ext(grid, supply.loads_from(FIGURES)))
     points = supply.compare(supply.read_res_ext(path), {"VDD": "VDD", "VSS": "VSS"}, FIGURES, layout.collectors())
 
-    probe = {"VDD": FIGURES["peak_vdd_ma_p"] / 3, "VSS": FIGURES["peak_vss_ma_p"] / 2}
+    probe = {net: FIGURES[f"peak_{net.lower()}_ma_p"] / len(grid.sources(net)) for net in supply.NETS}
     for net in supply.NETS:
         found = {point.label: point for point in points if point.net == net}
         model = found["model 27 C typical"]

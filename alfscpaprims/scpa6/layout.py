@@ -9,6 +9,7 @@ on Metal4 buses in the left dummy column. The supply grid is described in design
 """
 
 from dataclasses import dataclass
+from functools import lru_cache
 
 import klayout.db as db
 
@@ -16,7 +17,7 @@ from .. import centroid, lo_tree, tech
 from ..capacitor_array import ArrayGeometry, draw_cap_array, landing_centre
 from ..devices import CUTS, Mos, box, draw_mos, pin, via_array, via_stack
 from ..guard_ring import substrate_ring
-from ..switch_slice import draw_switch_slice
+from ..switch_slice import default_geometry as slice_geometry, draw_switch_slice
 from ..tech import RULES, snap, um
 from ..tuner import draw_tuner
 from .. import design
@@ -28,24 +29,17 @@ CAP = snap(CUT / 2 + RULES["Vn.c1"])
 SIDE = snap(CUT / 2 + RULES["Vn.c"])
 WIRE = RULES["Mn.a"]
 
-# slice pins, slice-local
-SLICE_VSS = (0.0, 0.6)
-SLICE_VDD = (7.78, 8.38)
-SLICE_EN_Y = 4.28
-SLICE_EN_HALF = 0.1
-SLICE_OUT = (4.055, 6.355, 5.365, 6.645)
-
 # supply collectors in a dummy row, from the row's bottom
 VSS_BAND = (0.1, 3.1)
 VDD_BAND = (3.35, 6.3)
 
-# tuner pair, routes and pins
+# tuner pair, routes and pins, below the array's guard ring
 ROUTE_W = 0.4
-CHANNEL_Y = -11.0
-BUS_VIA_Y = -10.1
+CHANNEL_Y = snap(-PY - 2.4)
+BUS_VIA_Y = snap(-PY - 1.5)
 TUNER_RING = 0.6
 TUNER_CLEAR = 0.6
-PAIR_TOP = -12.0
+PAIR_TOP = snap(-PY - 3.4)
 BLOCK_RING = 0.6
 BLOCK_CLEAR = 1.0
 PIN_H = 0.4
@@ -90,6 +84,55 @@ def _via_fill(cell, layout, via, x1, y1, x2, y2):
               RULES[array_rule] if array_rule else None)
 
 
+@lru_cache(maxsize=1)
+def slice_pins():
+    """{name: (x1, y1, x2, y2)} of the drawn switch slice's pin boxes, slice-local um."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = draw_switch_slice(layout)
+    found = {}
+    for metal in ("Metal1", "Metal2"):
+        index = tech.layer(layout, metal + ".pin")
+        shapes = list(cell.shapes(index).each())
+        for text in (shape for shape in shapes if shape.is_text()):
+            point = db.Point(text.text.x, text.text.y)
+            boxes = [shape.box for shape in shapes if shape.is_box() and shape.box.contains(point)]
+            if len(boxes) != 1 or text.text_string in found:
+                raise RuntimeError(f"the switch slice's pin {text.text_string} is not one box")
+            pin_box = boxes[0].to_dtype(tech.DBU)
+            found[text.text_string] = (pin_box.left, pin_box.bottom, pin_box.right, pin_box.top)
+    return found
+
+
+@lru_cache(maxsize=1)
+def tree_input():
+    """Left end and height of the LO tree's IN pin, in the tree's own um."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = lo_tree.draw_lo_tree(layout)
+    index = tech.layer(layout, "Metal2.pin")
+    shapes = list(cell.shapes(index).each())
+    texts = [shape.text for shape in shapes if shape.is_text() and shape.text_string == "IN"]
+    if len(texts) != 1:
+        raise RuntimeError(f"the LO tree has {len(texts)} IN labels")
+    point = db.Point(texts[0].x, texts[0].y)
+    boxes = [shape.box.to_dtype(tech.DBU) for shape in shapes if shape.is_box() and shape.box.contains(point)]
+    if len(boxes) != 1:
+        raise RuntimeError("no single Metal2 pin box lies under the tree's IN label")
+    return snap(boxes[0].left), snap(boxes[0].center().y)
+
+
+def slice_rails():
+    """y extents of the slice's VSS and VDD rails, slice-local."""
+    pins = slice_pins()
+    return (pins["VSS"][1], pins["VSS"][3]), (pins["VDD"][1], pins["VDD"][3])
+
+
+def slice_en_y():
+    _, bottom, _, top = slice_pins()["EN"]
+    return snap((bottom + top) / 2)
+
+
 def boundary_strap(k):
     """x extent of the Metal2 strap on column boundary k."""
     x = k * PX
@@ -110,13 +153,34 @@ def enable_bus_x(bit):
     The buses are wider apart than the tracks, because Magic merges via cuts that stand at the
     minimum space into one contact, which would join neighbouring bits where a track meets its
     bus."""
-    return snap(0.3 - (design.BITS - 1 - bit) * BUS_PITCH)
+    return snap(design.SLICE_X - 0.2 - (design.BITS - 1 - bit) * BUS_PITCH)
+
+
+def free_bands():
+    """Slots in a column, from its left boundary, where a Metal2 wire 0.6 um wide can cross the
+    bottom dummy row: clear of the boundary straps, the dummy plates' straps and the decaps' gate
+    taps."""
+    keep = RULES["Mn.b"] + 0.3
+    tap_x = decap_geometry()[4][0]
+    landing = ArrayGeometry().landing
+    plate = snap((landing[0] + landing[2]) / 2)
+    blocked = sorted([
+        (boundary_strap(0)[0], boundary_strap(0)[1]),
+        (snap(tap_x - 0.15), snap(tap_x + 0.15)),
+        (snap(plate - 0.3), snap(plate + 0.3)),
+        (boundary_strap(1)[0], boundary_strap(1)[1]),
+    ])
+    bands = []
+    for (_, low), (high, _) in zip(blocked, blocked[1:]):
+        start, stop = snap(low + keep), snap(high - keep)
+        if stop >= start:
+            bands.append((start, stop))
+    return tuple(bands)
 
 
 def free_x(x):
-    """The nearest x to x where a Metal2 wire 0.6 um wide can cross the bottom dummy row: clear
-    of the boundary straps, the dummy plates' straps and the decaps' gate taps."""
-    bands = ((0.65, 1.5), (4.65, 5.75))
+    """The nearest x to x where a Metal2 wire 0.6 um wide can cross the bottom dummy row."""
+    bands = free_bands()
     best = None
     for column in range(-1, COLUMNS + 1):
         for low, high in bands:
@@ -230,7 +294,7 @@ def draw_scpa6(layout, name="scpa6"):
     _slices(top, layout, slice_cell, sites, geometry)
     _enables(top, layout, sites)
     _grid(top, layout, geometry)
-    _decaps(top, layout)
+    _decaps(top, layout, geometry)
     tuners = _tuners(top, layout, b_trans)
     _fill_decaps(top, layout, tuners)
     _tree_supplies(top, layout, b_trans)
@@ -245,19 +309,19 @@ def _slices(top, layout, slice_cell, sites, geometry):
         x, y = slice_origin(column, row)
         top.insert(db.CellInstArray(slice_cell.cell_index(), db.Trans(um(x), um(y))))
 
-        # OUT bar up to the landing pad on Metal2
+        # OUT bar over to the landing pad on Metal2
         landing = geometry.landing
-        out = (x + SLICE_OUT[0], y + SLICE_OUT[1], x + SLICE_OUT[2], y + SLICE_OUT[3])
+        slice_out = slice_pins()["OUT"]
+        out = (x + slice_out[0], y + slice_out[1], x + slice_out[2], y + slice_out[3])
         x0 = column * PX
         y0 = row * PY
-        box(top, layout, "Metal2", snap(x0 + landing[2] - 0.4), out[1], snap(out[0] + 0.3),
-            snap(y0 + landing[1] + 0.4))
+        if not y0 + landing[1] <= out[1] and out[3] <= y0 + landing[3]:
+            raise AssertionError("the slice's OUT bar is not level with its landing")
+        box(top, layout, "Metal2", snap(x0 + landing[2] - 0.4), out[1], snap(out[0] + 0.3), out[3])
 
         if site.bit == centroid.PROBE:
-            en_y = snap(y + SLICE_EN_Y)
-            tie_left = snap(x0 + 0.05)
-            box(top, layout, "Metal1", tie_left, en_y - SLICE_EN_HALF, x + 0.4, en_y + SLICE_EN_HALF)
-            box(top, layout, "Metal1", tie_left, en_y - SLICE_EN_HALF, tie_left + 0.25, y + SLICE_VDD[1])
+            x1, y1, x2, y2 = slice_geometry().enable_tie()
+            box(top, layout, "Metal1", x + x1, y + y1, x + x2, y + y2)
 
 
 def _enables(top, layout, sites):
@@ -280,7 +344,7 @@ def _enables(top, layout, sites):
             box(top, layout, "Metal3", bus - CAP, y - WIRE / 2, max(risers) + CAP, y + WIRE / 2)
             box(top, layout, "Metal4", bus - WIRE / 2, y - CAP, bus + WIRE / 2, y + CAP)
             _cut(top, layout, "Via3", bus, y)
-            en_y = snap(slice_origin(0, row)[1] + SLICE_EN_Y)
+            en_y = snap(slice_origin(0, row)[1] + slice_en_y())
             for x in risers:
                 _pad(top, layout, "Metal2", x, y)
                 _cut(top, layout, "Via2", x, y)
@@ -310,9 +374,10 @@ def _collector_y(row):
 
 def collectors():
     """{(net, 'bottom'|'top'): (x1, y1, x2, y2)} of the four Metal3 collectors."""
-    tree_a_left = -45.0
-    tree_b_right = snap(lo_tree.b_shift()[0] + 45.0)
-    ring_right = snap(lo_tree.b_shift()[0] + 44.73 + 1.8 + ROUTE_W / 2 + BLOCK_CLEAR)
+    tree_left = tree_input()[0]
+    tree_a_left = snap(tree_left - 0.27)
+    tree_b_right = snap(lo_tree.b_shift()[0] - tree_a_left)
+    ring_right = snap(lo_tree.b_shift()[0] - tree_left + 1.8 + ROUTE_W / 2 + BLOCK_CLEAR)
     bottom_vss, bottom_vdd = _collector_y(-1)
     top_vss, top_vdd = _collector_y(ROWS)
     return {
@@ -350,22 +415,32 @@ def _grid(top, layout, geometry):
             _via_fill(top, layout, "Via1", x1, ring_top - width, x2, ring_top)
 
         # rails joined across the gap, Via1 onto this strap's own rail in every row
-        left = snap(k * PX - design.SLICE_X) if k > 0 else x1
+        slice_width = slice_pins()["VSS"][2]
+        left = snap((k - 1) * PX + design.SLICE_X + slice_width) if k > 0 else x1
         right = snap(k * PX + design.SLICE_X) if k < COLUMNS else x2
         left, right = min(left, x1), max(right, x2)
+        vss_rail, vdd_rail = slice_rails()
         for row in range(ROWS):
             y0 = snap(row * PY + design.SLICE_Y)
-            for rail, rail_net in ((SLICE_VSS, "VSS"), (SLICE_VDD, "VDD")):
+            for rail, rail_net in ((vss_rail, "VSS"), (vdd_rail, "VDD")):
                 box(top, layout, "Metal1", left, y0 + rail[0], right, y0 + rail[1])
                 if rail_net == net:
                     _via_fill(top, layout, "Via1", x1, y0 + rail[0], x2, y0 + rail[1])
 
 
-def _decaps(top, layout):
+def _decaps(top, layout, geometry):
+    """A decap under every dummy unit of the bottom and top rows. The top row's copy is mirrored
+    about the height that puts its gate tap level with the bottom row's, and its VSS bar is carried
+    up to the array's guard ring on Metal1."""
     cell = layout.cell("scpa6_decap") or draw_decap(layout)
+    mos, x0, _, _, (_, tap_y) = decap_geometry()
+    mirror = snap(ROWS * PY + 2 * tap_y)
+    ring_top = snap((ROWS + 1) * PY + geometry.ring_clearance + geometry.ring_width)
     for column in range(-1, COLUMNS + 1):
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(column * PX), um(-PY))))
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M0, um(column * PX), um((ROWS + 1) * PY))))
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M0, um(column * PX), um(mirror))))
+        x = column * PX + x0
+        box(top, layout, "Metal1", x, snap(mirror - DECAP_BAR[1]), snap(x + mos.span), ring_top)
 
 
 def _tuners(top, layout, b_trans):
@@ -374,7 +449,7 @@ def _tuners(top, layout, b_trans):
     ring_box = db.DBox(0.0, 0.0, 32.14, 11.84)
     if abs(bbox.left + 0.1) > 1e-6 or abs(bbox.bottom + 0.1) > 1e-6:
         raise AssertionError(f"unexpected tuner outline {bbox}")
-    tree_in_a = (-44.73, 2.34)
+    tree_in_a = tree_input()
     tree_in_b = b_trans * db.DPoint(*tree_in_a)
     tree_in_b = (snap(tree_in_b.x), snap(tree_in_b.y))
     gap = design.TUNER_GAP
@@ -474,8 +549,10 @@ def _fill_decaps(top, layout, tuners):
     fill = draw_fill(layout, decap)
     _, _, _, _, (_, tap_y) = decap_geometry()
     vdd = collectors()[("VDD", "bottom")]
-    spines = (-40.0, free_x(13.0), None)
-    for (x, y, columns, rows), spine in zip(fill_fields(tuners), spines):
+    fields = fill_fields(tuners)
+    # the left field's spine stands between two gate taps, clear of tree A's supply straps
+    spines = (snap(fields[0][0] + PX + 7.0), free_x(13.0), None)
+    for (x, y, columns, rows), spine in zip(fields, spines):
         for column in range(columns):
             for row in range(rows):
                 top.insert(db.CellInstArray(fill.cell_index(), db.Trans(um(x + column * PX),
@@ -499,12 +576,15 @@ def _block_bottom():
 def _tree_supplies(top, layout, b_trans):
     """Tree A's spine and ring to the bottom collectors; tree B's, turned, to the top ones."""
     boxes = collectors()
+    plan = lo_tree.column_plan()
+    spine_x = (snap(plan.spine[0] + 0.1), snap(plan.spine[1] - 0.1))
+    ring_x = (snap(plan.spine[0] - 5.13), snap(plan.spine[0] - 4.33))
     for where, trans in (("bottom", db.DTrans()), ("top", b_trans)):
         vdd = boxes[("VDD", where)]
         vss = boxes[("VSS", where)]
-        spine = trans * db.DBox(-28.17, -5.3, -27.37, 0.7)
-        via_on_spine = trans * db.DBox(-28.17, 0.3, -27.37, 0.7)
-        ring_via = trans * db.DBox(-33.4, -1.355, -32.6, -0.755)
+        spine = trans * db.DBox(spine_x[0], -5.3, spine_x[1], 0.7)
+        via_on_spine = trans * db.DBox(spine_x[0], 0.3, spine_x[1], 0.7)
+        ring_via = trans * db.DBox(ring_x[0], -1.355, ring_x[1], -0.755)
         ring_tap = ring_via
         spine = db.DBox(spine.left, min(spine.bottom, vdd[1]) if where == "bottom" else spine.bottom,
                         spine.right, max(spine.top, vdd[3]) if where == "top" else spine.top)
