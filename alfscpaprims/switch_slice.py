@@ -33,7 +33,10 @@ class SliceGeometry:
     tie_height: float = 0.36
     band: float = 1.2
     margin: float = 0.1
-    n_joint: float = 2.1              # drains joined on Metal2, from the bottom of each row
+    # Drains are joined on Metal2 this far up each row. The NMOS joint stays above the root riser
+    # of the turned tree, which crosses the output inverter's NMOS drains, and the PMOS joint of
+    # the NAND and the first two inverters stays below the unit's landing, which only OUT may meet.
+    n_joint: float = 2.1
     p_joint: float = 0.95
 
     @property

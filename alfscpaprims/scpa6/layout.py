@@ -315,7 +315,7 @@ def _slices(top, layout, slice_cell, sites, geometry):
         out = (x + slice_out[0], y + slice_out[1], x + slice_out[2], y + slice_out[3])
         x0 = column * PX
         y0 = row * PY
-        if not y0 + landing[1] <= out[1] and out[3] <= y0 + landing[3]:
+        if not (y0 + landing[1] <= out[1] and out[3] <= y0 + landing[3]):
             raise AssertionError("the slice's OUT bar is not level with its landing")
         box(top, layout, "Metal2", snap(x0 + landing[2] - 0.4), out[1], snap(out[0] + 0.3), out[3])
 
