@@ -21,14 +21,17 @@ SHOWN = ("fundamental_mv", "msb_phase_error_deg", "unit_phase_error_deg", "duty_
 
 
 def report_line(text, corner):
-    lines = [line for line in text.splitlines() if line.startswith(f"block {corner}: ")]
+    lines = [line for line in text.splitlines() if re.match(rf"block {corner}( code=[0-9.]+)?: ", line)]
     if len(lines) != 1:
         raise MeasureError(f"signoff printed {len(lines)} report lines of the block bench at {corner}, not one")
     return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.e]+)", lines[0])}
 
 
-def run(corner, code, folder):
+def run(corner, code, folder, reuse=False):
     out = folder / f"{corner}_code{code}"
+    earlier = folder / f"{corner}_code{code}.txt"
+    if reuse and earlier.is_file():
+        return report_line(earlier.read_text(), corner)
     command = ["signoff", "sim", "signoff/scpa6.toml", "block", "--corner", corner, "--samples", "0",
                "--at", f"code={code}", "--out", str(out)]
     done = subprocess.run(command, capture_output=True, text=True)
@@ -46,12 +49,13 @@ def main():
     parser.add_argument("folder", type=Path, help="folder for the runs and their output")
     parser.add_argument("--corner", default="tt,ss_hot,ff_cold")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--reuse", action="store_true", help="read the output of earlier runs in the folder where there is one")
     arguments = parser.parse_args()
     arguments.folder.mkdir(parents=True, exist_ok=True)
     corners = arguments.corner.split(",")
     jobs = [(corner, code) for corner in corners for code in CODES]
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        results = dict(zip(jobs, pool.map(lambda job: run(*job, arguments.folder.resolve()), jobs)))
+        results = dict(zip(jobs, pool.map(lambda job: run(*job, arguments.folder.resolve(), arguments.reuse), jobs)))
     for corner in corners:
         for code in CODES:
             found = results[corner, code]
