@@ -4,7 +4,7 @@ SCPA6 array with ideal switches into the series resonator, codes 63, 32 and 16
 * design point
 .param f0=2.4e9 vdd=1.2 units=63
 .param rl=4 ql=3 qind=10
-.param ronn=733 ronp=1980 wn=5 wp=12
+.param ronn=733 ronp=1980 wn=20 wp=48
 
 * run settings, changed by the control script
 .param code=63 indloss=1 ronscale=1

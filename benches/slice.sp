@@ -11,10 +11,10 @@ Switch slice: on-resistance, switching charge, edges and delay
 .param ramp=100p
 .param flat={period/2-ramp}
 
-* unit capacitor, and the gate width that toggles (inverter and the NAND's LO inputs), um
+* unit capacitor, and the gate width that toggles (the three inverters and the NAND's LO inputs), um
 .param unit_w=5.35u
 .param unit_l=5.35u
-.param toggled_w_um=28
+.param toggled_w_um=130
 .param vforce=50m
 
 * Windows. Edges are taken in the third cycle, each sought from the start of the LO

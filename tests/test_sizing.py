@@ -413,11 +413,6 @@ def compared(found):
     return {name: found[name] for name in names}
 
 
-STALE_DECK = ("The ideal-array deck still switches the first slice's inverter (wn=5, wp=12), and "
-              "the design point's output inverter is 20/48 um, until the deck follows.")
-
-
-@pytest.mark.xfail(strict=True, reason=STALE_DECK)
 def test_bench_runs_the_design_point(bench):
     point = sizing.DesignPoint()
     assert bench["bench.f0_hz"] == pytest.approx(point.frequency)
@@ -451,7 +446,6 @@ def test_bench_inductor_run_follows_the_loss_model(bench, code):
     assert bench[f"inductor.{code}.c_in_f"] == pytest.approx(sizing.input_capacitance(code, point.c_array), rel=TOLERANCE)
 
 
-@pytest.mark.xfail(strict=True, reason=STALE_DECK)
 @pytest.mark.parametrize("code", ideal.CODES)
 def test_bench_slice_run_follows_the_loss_model(bench, code):
     figures = sizing.evaluate(sizing.DesignPoint(), code)

@@ -230,9 +230,6 @@ def toggled_width():
     return INVERTERS_N_W + INVERTERS_P_W + design.NAND_N_W + design.NAND_P_W
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "The slice deck's toggled_w_um still holds the first slice's 28 um (inverter 5/12 and the NAND's "
-    "LO inputs), not the taper's 130 um, so its qsw_ff_um is per 28 um until the deck follows."))
 def test_deck_toggled_width():
     parameters = deck_parameters(DECK.read_text())
     assert spice_number(parameters["toggled_w_um"]) == pytest.approx(toggled_width(), rel=1e-9)
