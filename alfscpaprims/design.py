@@ -56,8 +56,8 @@ TREE_FIRST_N_W = 40.0
 TREE_FIRST_P_W = 94.5
 TREE_TRUNK_N_W = 80.0
 TREE_TRUNK_P_W = 189.0
-TREE_ROW_N_W = 17.25
-TREE_ROW_P_W = 37.5
+TREE_ROW_N_W = 21.0
+TREE_ROW_P_W = 45.5
 
 # duty tuners: starving devices in units of the unit width, sized by eq. 3.16
 TUNER_COARSE_S = (5.0, 1.0)          # baseline and first coarse device; 4 coarse devices

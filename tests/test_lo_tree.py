@@ -31,7 +31,7 @@ DEVICES = [
     ("sg13_lv_pmos", "trunk", "first", "VDD", "VDD", design.TREE_TRUNK_P_W, 18),
 ] + [device for row in ROWS for device in (
     ("sg13_lv_nmos", row, "trunk", "VSS", "VSS", design.TREE_ROW_N_W, 3),
-    ("sg13_lv_pmos", row, "trunk", "VDD", "VDD", design.TREE_ROW_P_W, 5),
+    ("sg13_lv_pmos", row, "trunk", "VDD", "VDD", design.TREE_ROW_P_W, 7),
 )]
 
 # Magic extracts every finger as a transistor of its own, and the duty bench runs two trees.

@@ -168,15 +168,15 @@ C {lab_pin.sym} 520 -300 0 0 {name=l17 sig_type=std_logic lab=first}
 C {lab_pin.sym} 680 -300 0 1 {name=l18 sig_type=std_logic lab=trunk}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -360 0 0 {name=MP_ROW0
 l=0.13u
-w=37.5u
-ng=5
+w=45.5u
+ng=7
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -240 0 0 {name=MN_ROW0
 l=0.13u
-w=17.25u
+w=21u
 ng=3
 m=1
 model=sg13_lv_nmos
@@ -200,15 +200,15 @@ C {lab_pin.sym} 1220 -300 0 0 {name=l23 sig_type=std_logic lab=trunk}
 C {opin.sym} 1380 -300 0 0 {name=p24 lab=LEAF0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -360 0 0 {name=MP_ROW1
 l=0.13u
-w=37.5u
-ng=5
+w=45.5u
+ng=7
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -240 0 0 {name=MN_ROW1
 l=0.13u
-w=17.25u
+w=21u
 ng=3
 m=1
 model=sg13_lv_nmos
@@ -232,15 +232,15 @@ C {lab_pin.sym} 1520 -300 0 0 {name=l29 sig_type=std_logic lab=trunk}
 C {opin.sym} 1680 -300 0 0 {name=p30 lab=LEAF8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -360 0 0 {name=MP_ROW2
 l=0.13u
-w=37.5u
-ng=5
+w=45.5u
+ng=7
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -240 0 0 {name=MN_ROW2
 l=0.13u
-w=17.25u
+w=21u
 ng=3
 m=1
 model=sg13_lv_nmos
@@ -264,15 +264,15 @@ C {lab_pin.sym} 1820 -300 0 0 {name=l35 sig_type=std_logic lab=trunk}
 C {opin.sym} 1980 -300 0 0 {name=p36 lab=LEAF16}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -360 0 0 {name=MP_ROW3
 l=0.13u
-w=37.5u
-ng=5
+w=45.5u
+ng=7
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -240 0 0 {name=MN_ROW3
 l=0.13u
-w=17.25u
+w=21u
 ng=3
 m=1
 model=sg13_lv_nmos
@@ -296,15 +296,15 @@ C {lab_pin.sym} 2120 -300 0 0 {name=l41 sig_type=std_logic lab=trunk}
 C {opin.sym} 2280 -300 0 0 {name=p42 lab=LEAF24}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -40 0 0 {name=MP_ROW4
 l=0.13u
-w=37.5u
-ng=5
+w=45.5u
+ng=7
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 80 0 0 {name=MN_ROW4
 l=0.13u
-w=17.25u
+w=21u
 ng=3
 m=1
 model=sg13_lv_nmos
@@ -328,15 +328,15 @@ C {lab_pin.sym} 1220 20 0 0 {name=l47 sig_type=std_logic lab=trunk}
 C {opin.sym} 1380 20 0 0 {name=p48 lab=LEAF32}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -40 0 0 {name=MP_ROW5
 l=0.13u
-w=37.5u
-ng=5
+w=45.5u
+ng=7
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 80 0 0 {name=MN_ROW5
 l=0.13u
-w=17.25u
+w=21u
 ng=3
 m=1
 model=sg13_lv_nmos
@@ -360,15 +360,15 @@ C {lab_pin.sym} 1520 20 0 0 {name=l53 sig_type=std_logic lab=trunk}
 C {opin.sym} 1680 20 0 0 {name=p54 lab=LEAF40}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -40 0 0 {name=MP_ROW6
 l=0.13u
-w=37.5u
-ng=5
+w=45.5u
+ng=7
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 80 0 0 {name=MN_ROW6
 l=0.13u
-w=17.25u
+w=21u
 ng=3
 m=1
 model=sg13_lv_nmos
@@ -392,15 +392,15 @@ C {lab_pin.sym} 1820 20 0 0 {name=l59 sig_type=std_logic lab=trunk}
 C {opin.sym} 1980 20 0 0 {name=p60 lab=LEAF48}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -40 0 0 {name=MP_ROW7
 l=0.13u
-w=37.5u
-ng=5
+w=45.5u
+ng=7
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 80 0 0 {name=MN_ROW7
 l=0.13u
-w=17.25u
+w=21u
 ng=3
 m=1
 model=sg13_lv_nmos
