@@ -66,7 +66,8 @@ Vpu out_pu 0 {vdd-vforce}
 .meas tran qin_ff param='-(q_lo_first+q_lo_second)/2/vdd*1e15'
 .meas tran qsw_ff_um param='(-q_supply/2/vdd*1e15+qin_ff)/toggled_w_um'
 
-* edges at OUT and at drive, 10-90%
+* edges at OUT and at the three inner stages, 10-90%. LO rising makes drive fall, first rise,
+* second fall and OUT rise.
 .meas tran t_out_rise trig v(out) val={0.1*vdd} rise=1 td={rise_from}
 + targ v(out) val={0.9*vdd} rise=1 td={rise_from}
 .meas tran t_out_fall trig v(out) val={0.9*vdd} fall=1 td={fall_from}
@@ -75,11 +76,24 @@ Vpu out_pu 0 {vdd-vforce}
 + targ v(xdut.drive) val={0.9*vdd} rise=1 td={fall_from}
 .meas tran t_drive_fall trig v(xdut.drive) val={0.9*vdd} fall=1 td={rise_from}
 + targ v(xdut.drive) val={0.1*vdd} fall=1 td={rise_from}
+.meas tran t_first_rise trig v(xdut.first) val={0.1*vdd} rise=1 td={rise_from}
++ targ v(xdut.first) val={0.9*vdd} rise=1 td={rise_from}
+.meas tran t_first_fall trig v(xdut.first) val={0.9*vdd} fall=1 td={fall_from}
++ targ v(xdut.first) val={0.1*vdd} fall=1 td={fall_from}
+.meas tran t_second_rise trig v(xdut.second) val={0.1*vdd} rise=1 td={fall_from}
++ targ v(xdut.second) val={0.9*vdd} rise=1 td={fall_from}
+.meas tran t_second_fall trig v(xdut.second) val={0.9*vdd} fall=1 td={rise_from}
++ targ v(xdut.second) val={0.1*vdd} fall=1 td={rise_from}
 .meas tran rise_ps param='t_out_rise*1e12'
 .meas tran fall_ps param='t_out_fall*1e12'
 .meas tran drive_rise_ps param='t_drive_rise*1e12'
 .meas tran drive_fall_ps param='t_drive_fall*1e12'
-.meas tran slowest_edge_ps param='max(max(rise_ps,fall_ps),max(drive_rise_ps,drive_fall_ps))'
+.meas tran first_rise_ps param='t_first_rise*1e12'
+.meas tran first_fall_ps param='t_first_fall*1e12'
+.meas tran second_rise_ps param='t_second_rise*1e12'
+.meas tran second_fall_ps param='t_second_fall*1e12'
+.meas tran slowest_edge_ps param='max(max(max(rise_ps,fall_ps),max(drive_rise_ps,drive_fall_ps)),
++ max(max(first_rise_ps,first_fall_ps),max(second_rise_ps,second_fall_ps)))'
 
 * delay and duty cycle at OUT
 .meas tran t_delay_rise trig v(lo) val={vdd/2} rise=1 td={rise_from}

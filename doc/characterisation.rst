@@ -4,14 +4,16 @@ Characterisation
 Switch slice
 ------------
 
-The slice bench (``benches/slice.sp``) drives the extracted switch_slice, with wire
-resistance and capacitance, from an ideal 2.4 GHz LO with 100 ps ramps (80 ps 10-90%, the
-slowest edge the LO tree may deliver at ss_hot). OUT drives its own cap_cmim unit (5.35 x
-5.35 um) onto a node held at VDD/2, which stands in for the slowly moving top plate. R_on is
-taken from 50 mV forced across the inverter device that is on. The switching charge is the
-charge per cycle from VDD and from the LO source of an unloaded slice, per volt and per um of
-toggled gate (the inverter and the NAND's LO inputs, 28 um). ``make characterize`` ran the
-bench at every corner and gave:
+The slice is a NAND2 of LO and EN followed by a taper of three inverters (5/12, 10/24 and
+20/48 um), the last of which drives the unit's bottom plate. The slice bench
+(``benches/slice.sp``) drives the extracted switch_slice, with wire resistance and
+capacitance, from an ideal 2.4 GHz LO with 100 ps ramps (80 ps 10-90%, the slowest edge the LO
+tree may deliver at ss_hot). OUT drives its own cap_cmim unit (5.35 x 5.35 um) onto a node held
+at VDD/2, which stands in for the slowly moving top plate. R_on is taken from 50 mV forced
+across the output device that is on. The switching charge is the charge per cycle from VDD and
+from the LO source of an unloaded slice, per volt and per um of toggled gate (the three
+inverters and the NAND's LO inputs, 130 um). The runs ``signoff sim signoff/scpa6.toml slice
+--corner CORNER --samples 0`` (as in ``make characterize``) gave:
 
 .. list-table::
    :header-rows: 1
@@ -23,92 +25,99 @@ bench at every corner and gave:
      - sf
      - fs
    * - R_on pull-down, Ohm
-     - 150.0
-     - 221.3
-     - 121.4
-     - 153.4
-     - 148.6
+     - 39.9
+     - 57.7
+     - 32.8
+     - 40.8
+     - 39.6
    * - R_on pull-up, Ohm
-     - 178.2
-     - 258.2
-     - 120.5
-     - 160.6
-     - 192.1
+     - 46.8
+     - 67.1
+     - 32.3
+     - 42.4
+     - 50.3
    * - switching charge, fF/um
-     - 2.56
-     - 2.52
-     - 2.68
-     - 2.56
-     - 2.56
+     - 2.36
+     - 2.31
+     - 2.44
+     - 2.36
+     - 2.35
    * - LO input charge, fF
      - 17.1
-     - 16.4
+     - 16.2
      - 17.9
      - 17.1
-     - 17.2
-   * - OUT rise (10-90%), ps
-     - 40.8
-     - 65.7
-     - 27.6
-     - 38.0
-     - 43.7
-   * - OUT fall, ps
-     - 41.6
-     - 68.9
-     - 28.5
-     - 43.2
-     - 40.5
-   * - NAND output rise, ps
-     - 54.1
-     - 67.3
-     - 45.9
-     - 49.3
-     - 59.4
-   * - NAND output fall, ps
-     - 49.7
-     - 64.5
-     - 47.9
-     - 52.9
-     - 47.9
+     - 17.1
+   * - OUT rise / fall (10-90%), ps
+     - 24.6 / 24.1
+     - 37.6 / 37.6
+     - 17.1 / 17.0
+     - 23.9 / 24.4
+     - 25.4 / 24.0
+   * - NAND output rise / fall, ps
+     - 55.2 / 50.0
+     - 68.6 / 64.6
+     - 45.5 / 46.5
+     - 49.8 / 53.2
+     - 60.7 / 48.0
+   * - first inverter rise / fall, ps
+     - 49.5 / 47.1
+     - 67.8 / 67.8
+     - 37.4 / 38.1
+     - 43.4 / 50.8
+     - 55.3 / 44.2
+   * - second inverter rise / fall, ps
+     - 57.9 / 54.8
+     - 84.3 / 81.1
+     - 41.3 / 40.8
+     - 55.9 / 55.7
+     - 59.6 / 54.4
    * - slowest edge, ps
-     - 54.1
-     - 68.9
-     - 47.9
-     - 52.9
-     - 59.4
+     - 57.9
+     - 84.3
+     - 46.5
+     - 55.9
+     - 60.7
    * - delay LO to OUT, ps
-     - 80.1
-     - 115.6
-     - 58.5
-     - 79.4
-     - 81.0
+     - 132.1
+     - 193.5
+     - 95.2
+     - 131.0
+     - 133.6
    * - duty at OUT for a 50% LO, %
-     - 51.7
-     - 52.5
-     - 50.9
-     - 51.2
+     - 51.4
+     - 51.8
+     - 50.7
+     - 50.6
      - 52.2
    * - OUT of a disabled slice, mV peak
-     - 0.80
-     - 1.10
-     - 0.72
-     - 0.79
-     - 0.82
+     - 0.018
+     - 0.024
+     - 0.016
+     - 0.018
+     - 0.019
 
-The slowest edge at ss_hot is 68.9 ps, inside the 100 ps that the LO path allows. The wiring
-adds about 14 Ohm to the pull-down and 7 Ohm to the pull-up at tt (the schematic reads 135.9
-and 171.4 Ohm). R_on is the small-signal value near the rail, so the OUT edges are slower than
-2.2 R_on C would suggest. The slice alone already stretches the duty cycle by 0.9 to 2.5
-points, which the tuners must take up.
+The slowest edge at ss_hot is 84.3 ps, at the second inverter, inside the 100 ps that the LO
+path allows. The output stage is four times the first slice's inverter (5/12 um), whose R_on
+read 150.0 and 178.2 Ohm at tt, and its OUT edges fall from about 41 ps to 24 ps. The NAND2
+and with it the LO input charge are as they were. The taper adds about 52 ps to the delay from
+LO to OUT at tt, which both paths share, and the slice stretches the duty cycle by 0.6 to 2.2
+points, which the tuners take up.
 
 LO tree
 -------
 
-The tree bench (``benches/tree.sp``) drives the extracted lo_tree, with wire resistance and
-capacitance, from an ideal 2.4 GHz source with 30 ps ramps, and loads each row port with its 8
+Each tree starts with a receiver (5/12 um) and a predriver (10/24 um) that take the tuner's
+output, then the input, first and trunk stages in the buffer column, and one row inverter
+(21/45.5 um) for each row of 8 slices. The path from the tuner to the leaves has six
+inversions, so a leaf rises after the tuner's output rises. The tree bench
+(``benches/tree.sp``) drives the extracted lo_tree, with wire resistance and capacitance, from
+an extracted duty_tuner_n at state 20, fed by an ideal 2.4 GHz LO with 30 ps ramps, through a
+pi model of the route between them in scpa6 (12.6 fF and 116 Ohm). Each row port carries its 8
 slices' LO input charge (8 x 17.1 fF). It prints the delay from IN to every row port, the skew
-between the rows, and the 10-90% edge of every stage. The runs of ``make characterize``
-(``signoff sim signoff/scpa6.toml tree --corner CORNER --samples 0``) gave:
+between the rows, and the 10-90% edge of every stage from the tuner's output to the leaf. The
+runs ``signoff sim signoff/scpa6.toml tree --corner CORNER --samples 0`` (as in ``make
+characterize``) gave:
 
 .. list-table::
    :header-rows: 1
@@ -120,54 +129,86 @@ between the rows, and the 10-90% edge of every stage. The runs of ``make charact
      - sf
      - fs
    * - delay IN to the probe's row, ps
-     - 153.0
-     - 213.8
-     - 117.1
-     - 151.6
-     - 155.1
+     - 230.7
+     - 333.1
+     - 169.6
+     - 228.6
+     - 233.7
+   * - latency LO to the probe's row, ps
+     - 340.7
+     - 503.1
+     - 245.7
+     - 336.9
+     - 345.8
    * - skew between rows, rise / fall, ps
-     - 1.8 / 1.0
-     - 1.9 / 1.0
-     - 1.8 / 1.0
-     - 1.8 / 1.1
-     - 1.9 / 1.0
-   * - even rows against odd rows, ps
-     - 0.28
-     - 0.30
-     - 0.27
-     - 0.28
-     - 0.29
-   * - input stage edges, fall / rise, ps
-     - 52.0 / 60.5
-     - 69.6 / 83.9
-     - 44.8 / 44.3
-     - 56.5 / 54.2
-     - 47.8 / 64.8
-   * - first stage edges, rise / fall, ps
-     - 64.4 / 60.9
-     - 89.2 / 81.3
-     - 48.7 / 49.5
-     - 61.7 / 61.7
-     - 67.0 / 60.2
-   * - trunk edges, fall / rise, ps
-     - 41.5 / 49.0
-     - 59.2 / 66.7
-     - 32.8 / 37.1
-     - 42.5 / 45.2
-     - 40.9 / 53.1
+     - 2.5 / 1.2
+     - 2.6 / 1.2
+     - 2.4 / 1.2
+     - 2.4 / 1.2
+     - 2.5 / 1.2
+   * - tuner output rise / fall, ps
+     - 38.8 / 38.8
+     - 58.0 / 59.7
+     - 27.5 / 28.6
+     - 35.9 / 40.2
+     - 41.8 / 37.9
+   * - tree IN (end of route) rise / fall, ps
+     - 42.8 / 43.1
+     - 60.9 / 63.0
+     - 32.8 / 35.1
+     - 39.2 / 45.3
+     - 46.7 / 41.6
+   * - receiver rise / fall, ps
+     - 51.9 / 52.8
+     - 71.4 / 81.9
+     - 36.9 / 40.7
+     - 44.9 / 57.1
+     - 58.0 / 48.9
+   * - predriver rise / fall, ps
+     - 39.6 / 37.6
+     - 57.1 / 55.9
+     - 29.0 / 29.2
+     - 36.7 / 39.8
+     - 43.0 / 36.2
+   * - input stage rise / fall, ps
+     - 66.3 / 58.7
+     - 94.6 / 80.7
+     - 47.7 / 48.0
+     - 60.5 / 62.1
+     - 70.4 / 55.4
+   * - first stage rise / fall, ps
+     - 64.1 / 60.6
+     - 88.4 / 80.3
+     - 48.3 / 49.5
+     - 61.1 / 61.6
+     - 66.7 / 59.7
+   * - trunk rise / fall, ps
+     - 57.4 / 45.3
+     - 78.5 / 65.6
+     - 42.9 / 35.6
+     - 52.0 / 46.6
+     - 63.4 / 44.5
    * - leaf of the probe's row, rise / fall, ps
-     - 74.5 / 66.4
-     - 95.7 / 85.8
-     - 61.8 / 57.7
-     - 70.9 / 67.7
-     - 77.9 / 65.4
+     - 79.0 / 71.4
+     - 97.9 / 89.0
+     - 67.4 / 63.4
+     - 75.7 / 72.4
+     - 82.1 / 70.6
 
-Every stage stays inside 100 ps at ss_hot, wire included; the slowest is the leaf at 95.7 ps.
-The first sizes (a 14/30 um row inverter and a 40/84 um trunk) read 107 ps at the leaf and
-129 ps at the trunk at ss_hot, so the rows, the trunk, the first stage and the input stage were
-widened in turn. Even rows carry one unit pitch more Metal3 than odd rows, which reads 0.3 ps.
-The row skew of 1 to 2 ps is between row ports that differ in where their wire joins the
-trunk's tree, and is common to both halves, because half B is the same cell turned.
+Every edge from the tuner's output to the leaf stays inside 100 ps at ss_hot, wire included.
+The slowest is the leaf at 97.9 ps, then the input stage at 94.6 ps. The tuner's output edge
+is 58 to 60 ps at ss_hot, where it was 117 ps into the old input stage (design review, finding
+16). With the unit pitch at 10.79 x 11.6 um the rows are longer, and the row inverters of
+17.25/37.5 um read 102.0 ps at the leaf at ss_hot, so they were widened to 21/45.5 um. Even rows
+carry one unit pitch more Metal3 than odd rows. The row skew of 1 to 3 ps is between row ports
+that differ in where their wire joins the trunk's tree, and is common to both halves, because
+half B is the same cell turned.
+
+The route's capacitance is that of net tuned_a in Magic's extraction of scpa6 before the
+taper was added (18.3 fF) less the tuner's OUT and the tree's IN, which the bench already
+holds. Both extractions of scpa6 are capacitance only, so the resistance comes from the drawing
+(141 um of Metal4 and one Via2 and one Via3 cut at each end, worst case). The route's RC is
+about 3 ps.
 
 Duty tuner pair
 ---------------

@@ -317,10 +317,73 @@ Cases found while sizing the switch slice
        so it speeds one and slows the other. The probes carry no series current, so neither
        the duty bench, nor the tuning, nor the phase row sees this skew.
      - high
-     - Not decided yet. Candidates are a wider switch (shorter edges, at the cost of gate
-       drive), a fixed extra delay on one tree, or tuning against the phase at the load. Any
-       of them changes the architecture and goes to a design reviewer with the tuner and
-       assembly work.
-     - benches/studies/row_timestep.sp at every corner (doc/budget.rst, Simulation step).
-       The hd3 bench at the load on the whole block: not built yet. The case is written into
-       the pending row of spec:hd3.
+     - The slice got more drive where it meets the load current: the NAND2 and the first
+       inverter stay, and two inverters follow, to a 20/48 um output stage (findings 14 and
+       15 below). A fixed extra delay on one tree was not taken, because it is right at one
+       code and one corner only and leaves the probes off 60 degrees after tuning.
+     - The row study and the extracted row of doc/sizing.rst (Slice against the
+       load-current skew): 3.36, 6.75 and 1.61 degrees at tt, ss_hot and ff_cold, where the
+       first slice read 13.4, 23.5 and 7.1. The block runs at codes 63 and 32 (finding 14).
+       The hd3 bench at the load: not built yet, in the pending row of spec:hd3.
+
+Findings of the review of the change for the load-current skew
+--------------------------------------------------------------
+
+After the first block was simulated, the plan was changed: the slice gets drive against the
+load-current skew, the klayout-pex netlist of the block is handed to signoff, and the CI
+budget is set from measured costs. One reviewer worked cases through the change with a
+126-unit array of schematic slices and the tuner's output inverter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The skew bends the AM-AM curve and fails inl. The two halves' fundamental falls as
+       cos((60 + skew) / 2), and the skew grows with the code. A 126-unit array at ss_hot
+       with the first slice read INL 3.27 LSB at code 32, and the first block's fundamentals
+       at codes 63 and 32 (block bench, Magic's netlist) imply 1.67 LSB at tt and 2.83 at
+       ss_hot.
+     - high
+     - The slice is sized against the INL: the skew of the coded units at full code at most
+       6.5 degrees at every corner in the extracted block. The slice became a taper (NAND2,
+       then inverters of 5/12, 10/24 and 20/48 um), chosen by the row study of doc/sizing.rst
+       (Slice against the load-current skew).
+     - ``benches/studies/block_codes.py`` on the klayout-pex netlist of the block at tt,
+       ss_hot and ff_cold (doc/sizing.rst, The block with the tapered slice): BLOCK_SUMMARY.
+       The rows inl and hd3 hold it once their benches land (not built yet).
+   * - 15
+     - Twice the drive misses at ss_hot. The row's skew at ss_hot times the drive scale s is
+       about 25.7 degrees from s = 1.5 on, so s = 2 leaves about 10.5 degrees in the block.
+     - medium
+     - The drive is sized from the measured law at ss_hot. The chosen output stage is four
+       times the first slice's inverter.
+     - ``benches/studies/slice_sizes.py`` at tt, ss_hot and ff_cold, the extracted row of
+       the chosen slice (``benches/studies/row_timestep.py --corner``), and the block runs
+       above.
+   * - 16
+     - The tuner's output stage misses the edge rule with the larger tree. The tuner's
+       restoring inverter (5/12 um) drove the tree's input stage through about 140 um of
+       Metal4 with 117 / 113 ps edges at ss_hot on schematic devices, and with the input
+       stage doubled the output never reached 90%.
+     - medium
+     - lo_tree starts with a receiver (5/12 um) and a predriver (10/24 um), so the path from
+       the tuner keeps its polarity with six inversions and the tuner drives 17 um of gate
+       plus the route. The row inverters grew to 21/45.5 um for the longer rows of the larger
+       pitch.
+     - The tree bench is driven from an extracted duty_tuner_n at state 20 through a pi model
+       of the route, and prints every stage's 10-90% edge from the tuner's output to the leaf
+       (``make characterize``): TREE_SUMMARY.
+   * - 17
+     - The 2-core budget did not close on Magic's netlist. The amam and hd3 benches add 26
+       block runs, and at 300 s each CI passes 110 minutes on 2 cores.
+     - medium
+     - The block is simulated on the klayout-pex netlist with fingers merged with m and KLU
+       (doc/extraction.rst), at 5.6 to 7.2 s per ns at the five corners with the first slice.
+     - doc/budget.rst, with ``.ci/run`` timed on 8 and on 2 cores at each landing that adds a
+       bench: BUDGET_SUMMARY.

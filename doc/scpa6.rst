@@ -63,7 +63,7 @@ Enables
 -------
 
 Under each core row lies a band of six Metal3 tracks, one per code bit, between the landings of
-the row below and tree B's lowest track. A Metal2 riser 1.15 um inside each slice's left edge drops
+the row below and tree B's lowest track. A Metal2 riser 0.97 um inside each slice's left edge drops
 from the slice's EN to its bit's track. The tracks start at six Metal4 buses in the left dummy
 column, which run down past the array's guard ring and turn to Metal2 for the pins. The buses
 stand 0.62 um apart, wider than the tracks, because Magic merges via cuts at the minimum space
@@ -74,7 +74,7 @@ Supply grid
 -----------
 
 Each slice has a Metal1 VSS rail along its bottom and a Metal1 VDD rail near its top, 0.6 um tall.
-In scpa6 Metal1 jumpers join them across the 1.17 um gaps, so that each core row has one VSS and
+In scpa6 Metal1 jumpers join them across the gaps between slices, so that each core row has one VSS and
 one VDD rail along the whole array. A Metal2 strap 1.4 um wide runs up every column boundary,
 VDD on even boundaries and VSS on odd ones, and drops onto its own rail in every row through
 three Via1 cuts. The straps end on four Metal3 collectors, 3 um wide, a VSS and a VDD one under
@@ -92,7 +92,8 @@ of half A and one of half B drive their units onto a common TOP that carries the
 resonator scaled from 126 units to 2, so that both carry their share of the series current, and
 a third drives a probe unit. The design case has all 128 slices switching on one edge, the coded
 ones at the worse half's figure, as if the peaks of both halves lined up. The runs
-``signoff sim signoff/scpa6.toml supply --corner tt`` and ``--corner ss_hot`` gave:
+``signoff sim signoff/scpa6.toml supply --corner tt,ss_hot --samples 0`` with the tapered slice gave
+(the first slice, 5/12 um, read 193.7 and 123.1 mA for all 128 slices at tt and ss_hot):
 
 .. list-table::
    :header-rows: 1
@@ -101,14 +102,14 @@ ones at the worse half's figure, as if the peaks of both halves lined up. The ru
      - tt
      - ss_hot
    * - peak from VDD, slice of half A / half B / probe, mA
-     - 0.997 / 1.511 / 1.633
-     - 0.795 / 0.962 / 0.958
+     - 3.244 / 3.957 / 4.350
+     - 1.775 / 2.357 / 2.646
    * - all 128 slices on one edge, peak from VDD / into VSS, mA
-     - 193.7 / 183.4
-     - 123.1 / 131.3
+     - 507.2 / 507.7
+     - 302.3 / 307.4
    * - all 128 slices on one edge, charge from VDD / into VSS, pC
-     - 14.77 / 14.69
-     - 12.02 / 12.36
+     - 33.84 / 33.72
+     - 27.79 / 28.77
 
 The edge charge of a coded slice includes the series current that flows during its edge, which
 is small at half A's edge and large at half B's, so a half-B slice reads four times the charge of
@@ -132,20 +133,22 @@ at ss_hot, the maximum sheet resistance and minimum line width of the process sp
      - VSS worst, mV
      - PROBE_B slice, VDD / VSS, mV
    * - all four collectors (the pins)
-     - 36.6 (column 8, row 3)
-     - 43.1 (column 15, row 4)
-     - 21.7 / 31.5
+     - 105.1 (column 8, row 3)
+     - 119.7 (column 15, row 4)
+     - 54.9 / 86.6
    * - the bottom collectors only
-     - 86.9 (column 8, row 7)
-     - 95.1 (column 15, row 7)
-     - 83.3 / 95.1
+     - 272.9 (column 10, row 7)
+     - 284.1 (column 15, row 7)
+     - 262.7 / 284.1
 
-Two thirds of the drop is in the Metal2 straps, and the Via2 and Via1 arrays add most of the rest.
-The same grid with the tt currents reads 57.5 mV on VDD and 60.2 mV on VSS, a bound, since it pairs
-tt currents with ss_hot resistances. These are static drops at the peak. The decoupling and the
+The tapered slice draws about 2.5 times the first slice's peak, and the grid, which was sized for
+the first slice, now drops 105 mV on VDD and 120 mV on VSS at the peak with all four collectors fed
+(36.6 and 43.1 mV with the first slice). That is about a tenth of the supply at ss_hot and is left
+open: wider straps or a second strap per column would be the next step. Two thirds of the drop is
+in the Metal2 straps, and the Via2 and Via1 arrays add most of the rest. These are static drops at the peak. The decoupling and the
 wells soften them over an edge.
 
-The model was compared with Magic's extraction with wire resistance at one point, the rails of the
+With the first slice, the model was compared with Magic's extraction with wire resistance at one point, the rails of the
 PROBE_B slice (column 15, row 7), with the same currents at the same sources and the collectors held
 at 0 V. Magic uses the kit's typical sheet values at 27 C (Metal1 110 mOhm/sq, Metal2 and Metal3 88,
 9 Ohm per via cut), so the model was run with the same values (``Grid(temperature=27,
@@ -181,20 +184,21 @@ Decoupling
 
 Every unit of the bottom and top dummy rows has an NMOS decap under it (W = 12 um, L = 1.2 um,
 4 fingers, gate on VDD), and three fields of the same device fill the free corners of the block
-left of, between and right of the tuners: 79 decaps in all. An AC run of one decap in the supply
-bench reads 182.6 fF at tt and 172.0 fF at ss_hot, so the block holds 14.4 pF at tt and 13.6 pF at
+left of, between and right of the tuners: 75 decaps in all. An AC run of one decap in the supply
+bench reads 182.6 fF at tt and 172.0 fF at ss_hot, so the block holds 13.7 pF at tt and 12.9 pF at
 ss_hot between VDD and VSS.
 
 That is far from enough to carry an edge alone. The design case's charge per edge on the decaps
-alone would pull VDD down by 1.02 V at tt and 0.89 V at ss_hot, and a droop of 5% would need about
-246 pF at tt, roughly 19000 um2 of gate, which is most of the block's area again. The block
+alone would pull VDD down by 2.2 V at ss_hot (more than the supply, so the edge charge cannot come
+from the decaps at all), and a droop of 5% would need about 515 pF at ss_hot. The block
 therefore relies on decoupling outside it, on the supply network and the package, for the edge
 charge, and the figure above states how far the inside falls short.
 
 First run at full code
 ----------------------
 
-The block bench (``benches/block.sp``) drives the extracted scpa6 at full code (B = 63) with both
+This section is the first block, with the first slice (a 5/12 um inverter after the NAND2).
+doc/sizing.rst (The block with the tapered slice) gives the block as it is now. The block bench (``benches/block.sp``) drives the extracted scpa6 at full code (B = 63) with both
 tuners at the states that the duty bench chose at tt (A 15, B 16), LO_A and LO_B at 2.4 GHz with
 30 ps ramps and 60 degrees apart, and the series resonator of the design point from TOP to VSS as
 the bench-only load (R_L 4 Ohm, L 0.796 nH, R_ind 1.200 Ohm, from ``alfscpaprims.sizing``).

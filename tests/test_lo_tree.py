@@ -35,8 +35,8 @@ DEVICES = [
 )]
 
 # Magic extracts every finger as a transistor of its own, and the duty bench runs two trees.
-# The taper's short fingers took it from 110 to 135.
-TRANSISTOR_BUDGET = 135
+# The taper's short fingers took it from 110 to 135, and the wider row inverters to 150.
+TRANSISTOR_BUDGET = 150
 
 
 def tree_problems(text):

@@ -33,10 +33,11 @@ INVERTERS_P_W = design.FIRST_P_W + design.SECOND_P_W + design.INV_P_W
 
 FIGURES = (
     "ron_n_ohm", "ron_p_ohm", "qsw_ff_um", "qin_ff",
-    "rise_ps", "fall_ps", "drive_rise_ps", "drive_fall_ps", "slowest_edge_ps",
-    "delay_ps", "duty_pct", "idle_out_mv",
+    "rise_ps", "fall_ps", "drive_rise_ps", "drive_fall_ps", "first_rise_ps", "first_fall_ps",
+    "second_rise_ps", "second_fall_ps", "slowest_edge_ps", "delay_ps", "duty_pct", "idle_out_mv",
 )
-EDGES = ("rise_ps", "fall_ps", "drive_rise_ps", "drive_fall_ps")
+EDGES = ("rise_ps", "fall_ps", "drive_rise_ps", "drive_fall_ps", "first_rise_ps", "first_fall_ps",
+         "second_rise_ps", "second_fall_ps")
 PERIOD_PS = 1e12 / design.F0_HZ
 
 # Hand values at tt, 1.2 V
@@ -286,13 +287,20 @@ Sdrive_up VDD drive gate VSS drive_up
 Sdrive_down drive VSS VDD gate drive_down
 Sup VDD OUT VDD drive pull_up
 Sdown OUT VSS drive VSS pull_down
+Sfirst_up VDD first VDD drive inner
+Sfirst_down first VSS drive VSS inner
+Ssecond_up VDD second VDD first inner
+Ssecond_down second VSS first VSS inner
 Clo LO VSS 10f
 Cdrive drive VSS 10f
+Cfirst first VSS 2f
+Csecond second VSS 2f
 Cout OUT VSS 50f
 .model drive_up sw vt=0.6 vh=0 ron={drive_up} roff=1e12
 .model drive_down sw vt=0.6 vh=0 ron={drive_down} roff=1e12
 .model pull_up sw vt=0.6 vh=0 ron={pull_up} roff=1e12
 .model pull_down sw vt=0.6 vh=0 ron={pull_down} roff=1e12
+.model inner sw vt=0.6 vh=0 ron=1000 roff=1e12
 .ends
 """
 
@@ -318,10 +326,14 @@ def standin_hand(pull_up, pull_down, drive_up, drive_down):
         "fall_ps": math.log(9) * pull_down * load,
         "drive_rise_ps": math.log(9) * drive_up * drive,
         "drive_fall_ps": math.log(9) * drive_down * drive,
+        "first_rise_ps": math.log(9) * 1000 * 2e-3,
+        "first_fall_ps": math.log(9) * 1000 * 2e-3,
+        "second_rise_ps": math.log(9) * 1000 * 2e-3,
+        "second_fall_ps": math.log(9) * 1000 * 2e-3,
         "delay_ps": (delay_rise + delay_fall) / 2,
         "duty_pct": 50 + 100 * (delay_fall - delay_rise) / PERIOD_PS,
         "qin_ff": 10.0,
-        "qsw_ff_um": (10 + 10 + 50) / toggled,
+        "qsw_ff_um": (10 + 10 + 2 + 2 + 50) / toggled,
         "idle_out_mv": 0.0,
     }
 
@@ -347,6 +359,8 @@ def test_standin_figures(slowest, resistances, tmp_path):
     assert figures["fall_ps"] == pytest.approx(hand["fall_ps"], rel=0.02)
     assert figures["drive_rise_ps"] == pytest.approx(hand["drive_rise_ps"], rel=0.02)
     assert figures["drive_fall_ps"] == pytest.approx(hand["drive_fall_ps"], rel=0.02)
+    for edge in ("first_rise_ps", "first_fall_ps", "second_rise_ps", "second_fall_ps"):
+        assert figures[edge] == pytest.approx(hand[edge], rel=0.1)
     assert figures["slowest_edge_ps"] == max(figures[edge] for edge in EDGES)
     assert figures["slowest_edge_ps"] == figures[f"{slowest}_ps"]
     # the ideal NAND steps at the first time point past 50% of LO, up to 1 ps late

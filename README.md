@@ -19,7 +19,7 @@ core, with both plates on VSS, and a p+ guard ring on VSS surrounds the whole ar
 |---|---|
 | unit capacitor | cap_cmim, 5.35 x 5.35 um, 43.79 fF from the kit's model card |
 | capacitance on TOP | 126 units, 5.518 pF nominal |
-| unit cell pitch | 7.6 x 8.6 um |
+| unit cell pitch | 10.79 x 11.6 um |
 | positions | 16 x 8 core, 18 x 10 with the dummy ring |
 
 Each unit's TopMetal1 plate runs up into its row's TopMetal1 rail, and every rail is joined
@@ -50,16 +50,19 @@ its guard ring (lvs figure cap_array.area_um2). doc/budget.rst gives the run tim
 ## The switch slice
 
 Each unit capacitor is driven by its own switch slice (cell `switch_slice`), the PA unit of
-the thesis: a NAND2 gates the LO with the unit's enable, and an inverter drives the bottom
-plate between VSS and VDD. A disabled slice holds its bottom plate at VSS. The slice is 6.43 x
-8.5 um, so it fits under one unit of cap_array, where the assembly will place it.
+the thesis: a NAND2 gates the LO with the unit's enable, and a taper of three inverters drives
+the bottom plate between VSS and VDD. The output stage is sized against the skew that the
+resonator's series current puts between the two halves (doc/sizing.rst), and the taper keeps
+the NAND2, and with it the LO load on the tree, small. A disabled slice holds its bottom plate
+at VSS. The slice is 10.1 x 11.5 um and fits under one unit of cap_array.
 
-| Device | Size |
+| Device | Size, L = 0.13 um |
 |---|---|
-| inverter NMOS | 5 um (2 fingers of 2.5 um), L = 0.13 um |
-| inverter PMOS | 12 um (4 fingers of 3 um) |
 | NAND2 NMOS, LO and EN in series | 5 um each (2 fingers) |
 | NAND2 PMOS, LO and EN in parallel | 6 um each (2 fingers) |
+| first inverter, NMOS / PMOS | 5 / 12 um (2 fingers each) |
+| second inverter, NMOS / PMOS | 10 / 24 um (4 fingers each) |
+| output inverter, NMOS / PMOS | 20 / 48 um (8 fingers each, of 2.5 and 6 um) |
 
 | Port | Description |
 |---|---|
@@ -69,8 +72,8 @@ plate between VSS and VDD. A disabled slice holds its bottom plate at VSS. The s
 | VDD, VSS | supply rails, Metal1 at the top and bottom edges, with the well and substrate ties |
 
 `make characterize` runs the slice bench on the extracted slice at every corner. At tt the
-pull-down and pull-up read 150 and 178 Ohm and the bottom-plate edges 41 and 42 ps; at ss_hot
-the slowest edge in the slice is 68.9 ps, inside the 100 ps that the LO path allows.
+pull-down and pull-up read 39.9 and 46.8 Ohm and the bottom-plate edges 25 and 24 ps; at ss_hot
+the slowest edge in the slice is 84.3 ps, inside the 100 ps that the LO path allows.
 doc/characterisation.rst has every corner. The slice is extracted with wire resistance
 (parasitics = "rc").
 
@@ -88,8 +91,9 @@ is tests/cases/mos_sampler.spice.
 Each half of the array is driven by its own LO path: a 40-state duty tuner, the LO tree of its
 half, and the switch slices. Both paths use the NMOS-based tuner `duty_tuner_n`, so both tuners
 move the same edge and the corners move both paths alike. The path from an LO pin to a probe has
-ten inversions (two current-starved stages with their restoring inverters, four tree inverters,
-the slice's NAND2 and its inverter), so the probe follows its LO pin in polarity. The tuner
+fourteen inversions (two current-starved stages with their restoring inverters, six tree
+inverters, the slice's NAND2 and its three inverters), so the probe follows its LO pin in
+polarity. The tuner
 moves the probe's rising edge, and the duty cycle at the probe rises with the state k.
 
 ### Duty tuners
@@ -124,15 +128,15 @@ and the tuned devices 2.5 times wider. It is characterised only (bench duty_p).
 
 ### LO tree
 
-`lo_tree` drives the 64 slices of half A. Its four inverters (input 15/36, first 40/94.5,
-trunk 80/189 and one row inverter of 17.25/37.5 um per core row) sit in a column left of the
-array, outside its guard ring. Inside the array only Metal3 tracks with Metal2 risers run over
+`lo_tree` drives the 64 slices of half A. Its six inverters (a receiver of 5/12 and a
+predriver of 10/24 um that take the tuner's output, input 15/36, first 40/94.5, trunk 80/189
+and one row inverter of 21/45.5 um per core row) sit in a column left of the array, outside
+its guard ring. Inside the array only Metal3 tracks with Metal2 risers run over
 the slices: in each row a one-dimensional H-tree from the row inverter to that row's 8 slices
 of half A, with every leaf at the same wire length within the row. The trunk reaches the 8 row
 inverters by wires of equal length. Half B uses the same cell turned by 180 degrees
 (`lo_tree.b_placement()`), which lands each leaf on a half-B slice and its first leaf on B's
-probe. Even rows have one unit pitch (7.6 um) of Metal3 more than odd rows; the tree bench
-reads that as 0.3 ps between the rows' delays.
+probe. Even rows have one unit pitch (10.79 um) of Metal3 more than odd rows.
 
 | Port | Description |
 |---|---|
