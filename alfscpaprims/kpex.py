@@ -20,9 +20,10 @@ PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 FORMS = ("m", "ng")
-# lateral reach of sidewall and fringe capacitance in um; the kit's process stack in klayout-pex
-# gives 8 um, which takes 46 minutes on scpa6 (doc/extraction.rst)
-HALO_UM = 2.0
+# Lateral reach of sidewall and fringe capacitance in um. The kit's process stack in klayout-pex
+# gives 8 um, and with the tapered slice even 2 um took 45 minutes on scpa6, too long for CI
+# (doc/extraction.rst, The halo).
+HALO_UM = 1.0
 
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
 SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,

@@ -12,14 +12,14 @@ LO tree: edges from the tuner's output stage to the leaves, delay to every row a
 .param crow={8*17.1f}
 
 * Route from the tuner's OUT to the tree's IN in scpa6, as a pi. The capacitance is that of
-* net tuned_a in Magic's extraction of scpa6 (18.30 fF, the larger of the two routes) less the
-* tuner's OUT (2.87 fF) and the tree's IN (2.84 fF) in Magic's extractions of those cells on
+* net tuned_a in the klayout-pex netlist of scpa6 (20.3 fF, the larger of the two routes) less
+* the tuner's OUT (2.87 fF) and the tree's IN (2.84 fF) in Magic's extractions of those cells on
 * their own, which the bench already holds. Both extractions of scpa6 are capacitance only, so
-* the resistance is worked out from the drawing: 141.2 um of Metal4 at 0.4 um (353 squares at
-* the kit's worst-case 103 mohm per square, 36 ohm) and one Via2 and one Via3 cut at each end
+* the resistance is worked out from the drawing: 185 um of Metal4 at 0.4 um (462 squares at
+* the kit's worst-case 103 mohm per square, 48 ohm) and one Via2 and one Via3 cut at each end
 * (4 x 20 ohm, worst case).
-.param croute=12.6f
-.param rroute=116
+.param croute=14.6f
+.param rroute=128
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -113,7 +113,7 @@ output, then the input, first and trunk stages in the buffer column, and one row
 inversions, so a leaf rises after the tuner's output rises. The tree bench
 (``benches/tree.sp``) drives the extracted lo_tree, with wire resistance and capacitance, from
 an extracted duty_tuner_n at state 20, fed by an ideal 2.4 GHz LO with 30 ps ramps, through a
-pi model of the route between them in scpa6 (12.6 fF and 116 Ohm). Each row port carries its 8
+pi model of the route between them in scpa6 (14.6 fF and 128 Ohm). Each row port carries its 8
 slices' LO input charge (8 x 17.1 fF). It prints the delay from IN to every row port, the skew
 between the rows, and the 10-90% edge of every stage from the tuner's output to the leaf. The
 runs ``signoff sim signoff/scpa6.toml tree --corner CORNER --samples 0`` (as in ``make
@@ -129,17 +129,17 @@ characterize``) gave:
      - sf
      - fs
    * - delay IN to the probe's row, ps
-     - 230.7
-     - 333.1
-     - 169.6
-     - 228.6
-     - 233.7
+     - 231.3
+     - 334.0
+     - 170.1
+     - 229.2
+     - 234.4
    * - latency LO to the probe's row, ps
-     - 340.7
-     - 503.1
-     - 245.7
-     - 336.9
-     - 345.8
+     - 342.3
+     - 505.3
+     - 246.9
+     - 338.5
+     - 347.4
    * - skew between rows, rise / fall, ps
      - 2.5 / 1.2
      - 2.6 / 1.2
@@ -147,29 +147,29 @@ characterize``) gave:
      - 2.4 / 1.2
      - 2.5 / 1.2
    * - tuner output rise / fall, ps
-     - 38.8 / 38.8
-     - 58.0 / 59.7
-     - 27.5 / 28.6
-     - 35.9 / 40.2
-     - 41.8 / 37.9
+     - 40.1 / 40.0
+     - 60.0 / 61.6
+     - 28.5 / 29.6
+     - 37.1 / 41.5
+     - 43.2 / 39.1
    * - tree IN (end of route) rise / fall, ps
-     - 42.8 / 43.1
-     - 60.9 / 63.0
-     - 32.8 / 35.1
-     - 39.2 / 45.3
-     - 46.7 / 41.6
+     - 44.8 / 45.0
+     - 63.4 / 65.4
+     - 34.7 / 37.1
+     - 41.0 / 47.5
+     - 49.0 / 43.4
    * - receiver rise / fall, ps
-     - 51.9 / 52.8
-     - 71.4 / 81.9
-     - 36.9 / 40.7
-     - 44.9 / 57.1
-     - 58.0 / 48.9
+     - 52.5 / 53.3
+     - 72.2 / 82.7
+     - 37.3 / 41.1
+     - 45.5 / 57.6
+     - 58.5 / 49.5
    * - predriver rise / fall, ps
-     - 39.6 / 37.6
-     - 57.1 / 55.9
-     - 29.0 / 29.2
-     - 36.7 / 39.8
-     - 43.0 / 36.2
+     - 39.7 / 37.8
+     - 57.2 / 56.0
+     - 29.1 / 29.3
+     - 36.8 / 39.9
+     - 43.1 / 36.3
    * - input stage rise / fall, ps
      - 66.3 / 58.7
      - 94.6 / 80.7
@@ -178,45 +178,45 @@ characterize``) gave:
      - 70.4 / 55.4
    * - first stage rise / fall, ps
      - 64.1 / 60.6
-     - 88.4 / 80.3
-     - 48.3 / 49.5
-     - 61.1 / 61.6
+     - 88.4 / 80.4
+     - 48.3 / 49.6
+     - 61.2 / 61.7
      - 66.7 / 59.7
    * - trunk rise / fall, ps
      - 57.4 / 45.3
      - 78.5 / 65.6
      - 42.9 / 35.6
-     - 52.0 / 46.6
-     - 63.4 / 44.5
+     - 52.1 / 46.7
+     - 63.5 / 44.5
    * - leaf of the probe's row, rise / fall, ps
-     - 79.0 / 71.4
-     - 97.9 / 89.0
-     - 67.4 / 63.4
-     - 75.7 / 72.4
-     - 82.1 / 70.6
+     - 79.0 / 71.3
+     - 98.0 / 89.0
+     - 67.5 / 63.3
+     - 75.8 / 72.3
+     - 82.2 / 70.5
 
 Every edge from the tuner's output to the leaf stays inside 100 ps at ss_hot, wire included.
-The slowest is the leaf at 97.9 ps, then the input stage at 94.6 ps. The tuner's output edge
-is 58 to 60 ps at ss_hot, where it was 117 ps into the old input stage (design review, finding
+The slowest is the leaf at 98.0 ps, then the input stage at 94.6 ps. The tuner's output edge
+is 60 to 62 ps at ss_hot, where it was 117 ps into the old input stage (design review, finding
 16). With the unit pitch at 10.79 x 11.6 um the rows are longer, and the row inverters of
 17.25/37.5 um read 102.0 ps at the leaf at ss_hot, so they were widened to 21/45.5 um. Even rows
 carry one unit pitch more Metal3 than odd rows. The row skew of 1 to 3 ps is between row ports
 that differ in where their wire joins the trunk's tree, and is common to both halves, because
 half B is the same cell turned.
 
-The route's capacitance is that of net tuned_a in Magic's extraction of scpa6 before the
-taper was added (18.3 fF) less the tuner's OUT and the tree's IN, which the bench already
-holds. Both extractions of scpa6 are capacitance only, so the resistance comes from the drawing
-(141 um of Metal4 and one Via2 and one Via3 cut at each end, worst case). The route's RC is
-about 3 ps.
+The route's capacitance is that of net tuned_a in the klayout-pex netlist of scpa6 (20.3 fF)
+less the tuner's OUT and the tree's IN, which the bench already holds. Both extractions of scpa6
+are capacitance only, so the resistance comes from the drawing (185 um of Metal4 and one Via2
+and one Via3 cut at each end, worst case). The route's RC is about 3 ps.
 
 Duty tuner pair
 ---------------
 
 The duty bench (``benches/duty.sp``) runs the extracted matched pair with both extracted trees
 and one extracted switch_slice with its unit capacitor per path, and steps both tuners through
-the 40 states. The runs of ``make characterize`` at every corner without mismatch
-(``signoff sim signoff/scpa6.toml duty --corner CORNER --samples 0``) gave:
+the 40 states. The path from each LO pin to its probe now holds the tree's receiver and
+predriver and the slice's two added inverters. The runs ``signoff sim signoff/scpa6.toml duty
+--corner CORNER --samples 0`` (as in ``make characterize``) gave:
 
 .. list-table::
    :header-rows: 1
@@ -228,55 +228,60 @@ the 40 states. The runs of ``make characterize`` at every corner without mismatc
      - sf
      - fs
    * - duty at state 20, A / B, %
-     - 50.50 / 50.60
-     - 48.51 / 48.54
-     - 50.23 / 50.23
-     - 50.65 / 50.74
-     - 50.35 / 50.42
+     - 50.11 / 50.22
+     - 46.82 / 46.90
+     - 49.72 / 49.72
+     - 48.84 / 48.93
+     - 50.92 / 50.99
    * - tuner range at the probe (path A), %
-     - 47.98 to 53.03
-     - 41.59 to 54.95
-     - 48.73 to 51.73
-     - 48.14 to 53.21
-     - 47.80 to 52.87
+     - 47.85 to 52.44
+     - 40.51 to 52.97
+     - 48.27 to 51.18
+     - 46.59 to 51.19
+     - 48.65 to 53.24
    * - best error (duty.error_pct), points
-     - 0.015
-     - 0.079
-     - 0.029
-     - 0.071
+     - 0.022
+     - 0.121
+     - 0.012
+     - 0.037
      - 0.039
    * - state chosen, A / B
-     - 15 / 16
-     - 25 / 25
-     - 18 / 18
-     - 16 / 14
-     - 18 / 17
+     - 19 / 18
+     - 30 / 30
+     - 23 / 23
+     - 29 / 29
+     - 12 / 11
    * - largest step over the mean fine step (duty.step_ratio)
+     - 1.29
      - 1.10
-     - 1.14
-     - 1.49
-     - 1.15
-     - 1.07
+     - 1.04
+     - 1.28
+     - 1.17
    * - phase error after tuning (duty.phase_error_deg), degrees
-     - 0.30
-     - 0.14
-     - -0.01
+     - 0.56
      - 0.23
-     - 0.42
+     - 0.00
+     - 0.56
+     - 0.39
    * - latency LO pin to probe, ps
-     - 371
-     - 562
-     - 263
-     - 366
-     - 377
+     - 472
+     - 713
+     - 335
+     - 469
+     - 477
+
+With the first slice and the tree without its taper, the latency was 371 ps at tt and 562 ps at
+ss_hot, and state 20 read 50.50% at tt and 48.51% at ss_hot. The longer path moves the untuned
+duty cycle most at ss_hot (46.8% at state 20), where 50% now falls at state 30 of 39 with 3.0
+points of range to spare. The least room between 50% and an end of the range is 1.18 points
+(ff_cold, high end), then 1.19 (sf, high end) and 1.35 (fs, low end), so the tuner was left as
+it was.
 
 The bench runs with a 10 ps maximum step, and with 2.5 ps at ff_cold, where a fine step is only
 0.1 points (0.4 ps) and the step ratio read 1.78 with 10 ps, 1.57 with 5 ps and 1.49 with 2.5 ps
-(doc/budget.rst). With paths A and B identical, the phase error left at a corner (up to 0.42
-degrees) comes from the two paths landing on neighbouring states and from the 10 ps step; with
-5 ps it read 0.01 to 0.06 degrees. The untuned duty at state 20 is within 1.5 points of 50% at
-every corner, and the ranges cover 50% with at least 1.2 points to spare at each end; at ss_hot
-50% falls at state 25 of 39.
+(doc/budget.rst, first slice). With paths A and B identical, the phase error left at a corner
+(up to 0.56 degrees) comes from the two paths landing on neighbouring states and from the
+10 ps step.
 
 PMOS-based tuner
 ----------------

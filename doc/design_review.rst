@@ -355,7 +355,7 @@ budget is set from measured costs. One reviewer worked cases through the change 
        then inverters of 5/12, 10/24 and 20/48 um), chosen by the row study of doc/sizing.rst
        (Slice against the load-current skew).
      - ``benches/studies/block_codes.py`` on the klayout-pex netlist of the block at tt,
-       ss_hot and ff_cold (doc/sizing.rst, The block with the tapered slice): BLOCK_SUMMARY.
+       ss_hot and ff_cold (doc/sizing.rst, The block with the tapered slice): skew at full code 1.03, 2.33 and 0.51 degrees and INL at code 32 of 0.144, 0.375 and 0.138 LSB, against 11.9 degrees and 1.56 LSB at tt with the first slice.
        The rows inl and hd3 hold it once their benches land (not built yet).
    * - 15
      - Twice the drive misses at ss_hot. The row's skew at ss_hot times the drive scale s is
@@ -378,7 +378,7 @@ budget is set from measured costs. One reviewer worked cases through the change 
        pitch.
      - The tree bench is driven from an extracted duty_tuner_n at state 20 through a pi model
        of the route, and prints every stage's 10-90% edge from the tuner's output to the leaf
-       (``make characterize``): TREE_SUMMARY.
+       (``make characterize``): the slowest is the leaf at 98.0 ps at ss_hot, the tuner's output 60 to 62 ps.
    * - 17
      - The 2-core budget did not close on Magic's netlist. The amam and hd3 benches add 26
        block runs, and at 300 s each CI passes 110 minutes on 2 cores.

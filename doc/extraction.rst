@@ -8,6 +8,10 @@ the 2.5D engine of klayout-pex, merge the parallel fingers of each device into o
 ``m`` equal to the finger count, and hand the result to signoff with ``extracted = "..."``. In
 scpa6 that leaves 855 transistor instances.
 
+With the tapered slice (doc/sizing.rst) scpa6 holds 1375 transistor instances after merging. The
+comparisons with Magic and between the merged forms further down were made on the first slice
+(a 5/12 um inverter after the NAND2, 855 instances) and were not repeated.
+
 signoff simulates scpa6, cap_array and mos_sampler on these netlists. switch_slice, duty_tuner_n,
 duty_tuner_p and lo_tree stay on Magic's extraction with wire resistance (``parasitics = "rc"``),
 because their benches read edge times through the wiring and the 2.5D engine in its
@@ -36,7 +40,7 @@ many jobs as the machine has cores. For one cell:
    hierarchical layout into a netlist whose wiring capacitors sit at the top level but name the
    inner nets of each subcell as inside the subcell, so the inner nets of all 128 switch slices of
    scpa6 became two nets (``$2`` and ``$3``). A flat layout has no such nets.
-#. Runs ``kpex extract --pdk ihp-sg13g2 --2.5D --mode CC --blackbox true --halo 2``. With
+#. Runs ``kpex extract --pdk ihp-sg13g2 --2.5D --mode CC --blackbox true --halo 1``. With
    ``--blackbox true`` each MIM stays a cap_cmim device, so that the kit's model and its mismatch
    apply, and only the wiring around it is extracted. Without it the MIM of every unit comes out
    as a plain 45 fF capacitor.
@@ -113,7 +117,39 @@ thread) ran on each netlist:
      - -0.95 / 12.03
      - 72.89
 
-We take 2 um, which brings the run to about a quarter of an hour. Against the process stack's
+These runs were of the first slice. With the tapered slice the flat scpa6 holds about 60% more
+shapes on Metal1, Metal2 and poly, and the run grew faster than that: 2723 s at 2 um (2520 s of
+CPU) and 1925 s at 1 um (1909 s of CPU), both on one core while the machine ran other
+simulations. The block bench at ss_hot on the two netlists (``benches/studies/block_netlists.py``,
+KLU, one thread, code 63, tuner states 15 and 16) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Halo, um
+     - Fundamental, mV
+     - Duty A / B at the probes, %
+     - A-B phase, probes / LSB units, degrees
+     - Supply current, mA
+     - Block bench, s per ns
+   * - 2
+     - 374.91
+     - 47.10 / 47.26
+     - -3.22 / 2.08
+     - 140.99
+     - 10.04
+   * - 1
+     - 374.71
+     - 47.01 / 47.22
+     - -2.85 / 2.25
+     - 142.28
+     - 10.56
+
+``make kpex`` therefore runs at 1 um since the tapered slice, because 2 um no longer leaves room
+for signoff in CI's hour. Against 2 um it moves the fundamental by 0.2 mV, the skew of the coded
+units by 0.17 degree and the probe phase by 0.37 degree, all well inside the margins of the
+skew and INL targets. The figures of doc/sizing.rst for the tapered block come from the 2 um
+netlist. Before the tapered slice we took 2 um, which brought the run to about a quarter of an hour. Against the process stack's
 8 um it moves the block's fundamental by 2.5 mV (0.7%), the A-B phase at the coded units by 0.46
 degree and at the probes by 0.3 degree, and the duty cycles by at most 0.04 point. These moves are
 of the size of the differences between Magic's extraction and klayout-pex's at one halo (1.4 mV and
@@ -191,7 +227,7 @@ Comparison with Magic
 ---------------------
 
 The tables give the total capacitance of each net to every other net, VDD and VSS included, in
-Magic's netlist (``signoff extract``) and in klayout-pex's (``make kpex``, halo 2 um), both from the
+Magic's netlist (``signoff extract``) and in klayout-pex's (``make kpex``, halo 2 um, first slice), both from the
 same GDS. In Magic's netlists with wire resistance the pieces of one net are summed first. They were
 printed by, for example:
 

@@ -23,13 +23,14 @@ on Metal2. Tree A's buffer column stands left of the array and tree B's, turned,
 Their Metal3 tracks run over the slices, those of tree A above each row's LO line and those of
 tree B below it. The tuner pair sits below the array inside its own p+ ring. Tuner A's output
 rises between the tuners, runs left under the array and up to tree A's input, while tuner B's runs
-right and up to tree B's input. Both routes are 0.4 um of Metal4 and 140.0 um long, because the
+right and up to tree B's input. Both routes are 0.4 um of Metal4 and about 185 um long, because the
 pair's position is solved for equal lengths (``layout.tuner_placement``). The LO inputs come up
 from the bottom edge to the tuners by routes of the same shape, and the tuners' code bits run
 straight down to their pins.
 
-The block measures 211.8 x 109.3 um with its pins, 23161 um2 (figure ``scpa6.area_um2`` of the
-sign-off run), inside the 40000 um2 of the stretch row.
+The block measures 273.8 x 139.3 um with its pins, 38153 um2 (figure ``scpa6.area_um2`` of the
+sign-off run), inside the 40000 um2 of the stretch row. With the first slice and the 7.6 x 8.6 um
+pitch it measured 211.8 x 109.3 um (23161 um2).
 
 Ports
 -----

@@ -154,7 +154,196 @@ the module within 2%. A run of the bench at the present design point gave:
 The same test reruns the bench with its time step halved, and no figure moved by more than
 0.07% (first slice; the test holds this at every run).
 
-SLICE_SECTION
+Slice against the load-current skew
+-----------------------------------
+
+The resonator's series current flows through the output inverter of every enabled slice, and
+at the edges of the two halves it has opposite signs (design review case 3.1). It speeds both
+edges of one half and slows both of the other, so the two halves' bottom plates sit further
+apart than 60 degrees. The skew grows with the code, which bends the AM-AM curve. With an
+end-point fit the skew alone puts the INL at code 32 near 32 (cos(30 + d32/2) / cos(30 +
+d63/2) - 1) LSB, where d63 and d32 are the skews at codes 63 and 32. The slice is therefore
+sized so that the skew of the coded units at full code stays at most 6.5 degrees at every
+corner in the extracted block, which keeps its share of the INL near 0.6 LSB.
+
+``benches/studies/slice_sizes.py`` runs the row of ``benches/studies/row_timestep.sp`` (16
+slices into their share of the resonator, ideal LO 60 degrees apart with 100 ps ramps, 5 ps
+step) with schematic slices, fingers merged with m and a fixed wire load on each inner node.
+It compares two ways of adding drive: scaling the NAND2 and the inverter together, and a taper
+inside the slice that keeps the NAND2 and the first inverter and adds two inverters behind
+them. The taper keeps the polarity (NAND2 and three inverters, so OUT = LO AND EN and a
+disabled unit sits on VSS). The run ``python benches/studies/slice_sizes.py /tmp/slice_sizes
+--jobs 3`` gave (skew of the bottom plates beyond 60 degrees, fundamental at the row's R_L, LO
+charge per slice from the ideal LO sources, and the row's efficiency counting the LO sources'
+power):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice (NAND2, then inverters, NMOS/PMOS um)
+     - Skew tt / ss_hot / ff_cold, degrees
+     - Fundamental at tt, mV
+     - LO charge per slice at tt, fC
+     - Supply at tt, mA
+     - Efficiency at tt
+   * - first: 5/6, 5/12
+     - 15.65 / 24.18 / 8.03
+     - 369.9
+     - 26.9
+     - 7.17
+     - 22.1%
+   * - both x3: 15/18, 15/36
+     - 4.93 / 9.13 / 2.41
+     - 456.1
+     - 81.0
+     - 14.40
+     - 15.7%
+   * - both x3.5: 17.5/21, 17.5/42
+     - 4.21 / 7.87 / 2.07
+     - 462.7
+     - 94.5
+     - 16.07
+     - 14.4%
+   * - taper to 15/36: 5/6, 5/12, 10/24, 15/36
+     - 4.50 / 8.72 / 2.13
+     - 459.1
+     - 26.7
+     - 20.64
+     - 12.9%
+   * - taper to 17.5/42
+     - 4.12 / 7.89 / 1.99
+     - 464.4
+     - 26.7
+     - 21.89
+     - 12.5%
+   * - taper to 20/48 (chosen)
+     - 3.82 / 7.22 / 1.82
+     - 468.6
+     - 26.8
+     - 23.14
+     - 12.0%
+
+The skew follows the output stage's drive in both forms, and a taper to the same output stage
+gives the same skew as scaling both gates. Scaling both gates multiplies the LO charge, and with
+it the load on both trees, by the scale, so the tree's row, trunk and first stages would have
+to grow as much again to keep the 100 ps edge rule. The taper keeps the LO charge per slice and
+the tree as they were, and spends the same power inside the slice instead, which is why its
+row efficiency looks lower here (the tree's own drive is not in the row). We chose the taper to
+20/48 um because the block reads 0.72 to 0.82 times the row's skew at ss_hot, which puts
+7.22 degrees at 5.2 to 5.9 in the block, and the taper to 17.5/42 um left less than half a
+degree of margin at the upper end.
+
+The chosen slice was then drawn (NMOS fingers of 2.5 um and PMOS fingers of 6 um, 10.79 x 11.6
+um of pitch) and extracted by Magic with wire resistance. On the same row (``python
+benches/studies/row_timestep.py FOLDER --corner CORNER`` with that extraction) it read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - skew beyond 60 degrees, degrees
+     - 3.36
+     - 6.75
+     - 1.61
+   * - fundamental at the row's R_L, mV
+     - 467.2
+     - 391.9
+     - 513.3
+   * - HD3 at R_L, dBc
+     - -46.2
+     - -41.1
+     - -52.0
+   * - duty of half A / half B, %
+     - 51.30 / 51.46
+     - 51.53 / 51.86
+     - 50.69 / 50.75
+   * - OUT edges, rise / fall, ps
+     - 22.8 / 21.4
+     - 35.9 / 33.6
+     - 17.0 / 15.5
+   * - supply current, mA
+     - 18.14
+     - 15.25
+     - 20.67
+
+The first slice read 13.4, 23.5 and 7.1 degrees on the extracted row. The extracted taper reads
+a little better than its schematic because its wiring is lighter than the study's fixed wire
+load.
+
+The block with the tapered slice
+--------------------------------
+
+The block bench ran on the klayout-pex netlist of scpa6 (halo 2 um) at codes 63 and 32, with
+both tuners at the states that the duty bench chose at each corner (``python
+benches/studies/block_codes.py FOLDER --states tt=19/18,ss_hot=30/30,ff_cold=23/23``, which
+runs ``signoff sim signoff/scpa6.toml block --corner CORNER --samples 0 --at code=CODE``). The
+skew is the A-B phase of two enabled units' bottom plates less 60 degrees: the LSB pair at code
+63, and a point-symmetric MSB pair next to the centre at both codes, because the LSB units are
+off at code 32. The INL is that of an end-point fit through zero at code 0 and the full-code
+fundamental (``alfscpaprims.measure.block.implied_inl``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - skew at code 63, LSB / MSB pair, degrees
+     - 1.03 / 1.13
+     - 2.33 / 2.28
+     - 0.51 / 0.56
+   * - skew at code 32, MSB pair, degrees
+     - 0.30
+     - 0.07
+     - 0.11
+   * - fundamental at code 63 / 32, mV
+     - 449.10 / 229.14
+     - 375.88 / 193.16
+     - 508.83 / 259.57
+   * - INL at code 32 implied by the two, LSB
+     - 0.144
+     - 0.375
+     - 0.138
+   * - duty at PROBE_A / PROBE_B, code 63, %
+     - 50.59 / 50.44
+     - 51.21 / 51.15
+     - 50.50 / 50.52
+   * - A-B phase at the probes less 60, code 63, degrees
+     - -1.76
+     - -3.04
+     - -0.94
+   * - supply current at code 63 / 32, mA
+     - 167.0 / 91.7
+     - 141.2 / 79.4
+     - 191.9 / 104.1
+   * - efficiency at code 63 / 32 (block bench), %
+     - 12.6 / 6.0
+     - 11.6 / 5.4
+     - 12.8 / 6.1
+
+The first block, with the first slice, read skews of 11.9 and 17.5 degrees at tt and ss_hot on
+the same klayout-pex flow, and INL of 1.56, 2.53 and 0.71 LSB at tt, ss_hot and ff_cold from the
+same script with the deck's states (first-slice runs of ``block_codes.py``). Its fundamental at
+tt was 371.6 mV on the klayout-pex netlist and 373.0 mV on Magic's, against 449.1 mV now, so
+the switch buys 1.6 dB of output power (14.0 dBm at tt). It costs supply current: 167 mA at
+full code against 72 mA, because every enabled slice now toggles 119 um of inverter gate instead
+of 17 um, and the block bench's efficiency falls from 19.9% to 12.6% at tt.
+
+The skew in the block is the load-current skew of the row less the A-B phase that the paths
+themselves leave at the probes. The probes carry no series current, and they sit 1 to 3 degrees
+short of 60 with the tuners at the duty bench's states, which is the difference between the
+duty bench's two probe slices and the block's. The bottom plates therefore read about 2.8
+degrees (tt) and 5.3 degrees (ss_hot) further apart than the probes, close to the extracted
+row's 3.4 and 6.8 degrees. Both stay inside the 6.5 degrees at every corner run, and the INL
+at code 32 inside 0.6 LSB, so the sizing target is met. With the deck's states (15 and 16) at
+every corner the block read skews of 0.63, 2.08 and 0.74 degrees and INL of 0.136, 0.381 and
+0.161 LSB at tt, ss_hot and ff_cold. sf and fs were not run, and neither was the block over
+mismatch, which the amam bench will do.
+
 
 Stretch rows
 ------------

@@ -197,29 +197,27 @@ def recorded_run(path=CASES / "block_tt.txt"):
     return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.e]+)", lines[0])}
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "The recorded run is of the block with the first slice (inverter 5/12 um), and the model now "
-    "holds the taper's 20/48 um output inverter; a block run of the taper is needed."))
 def test_fundamental_of_the_extracted_block_against_sizing():
     """The report of ``signoff sim signoff/scpa6.toml block --corner tt --samples 0`` on the
-    capacitance-only extraction with the 10 ps step (tests/cases/block_tt.txt).
+    klayout-pex netlist of the block with the tapered slice (tests/cases/block_tt.txt).
 
-    The model puts 411.2 mV on R_L at full code, and the run read 373.0 mV. The coded units of
-    the two halves sit 12.8 degrees further apart than 60 (the load current of design review
-    case 3.1), which costs cos(36.4) / cos(30), or 7.1%, and the finite edges of the bottom
-    plates another 2.4%. The run must land between 85% and 95% of the model. That window holds
-    both losses with room for the corners, and catches a factor of two either way, a lost half
-    (50%) and an edge or phase error that doubles the deficit (81%)."""
+    The model puts 480.4 mV on R_L at full code, and the run read 450.0 mV. The coded units of
+    the two halves sit 0.63 degrees further apart than 60, which costs 0.3%. The rest is mostly
+    TOP's own capacitance to the supplies and the wiring under it (256 fF in the extraction, 4.6%
+    of the array), which divides the drive before the resonator, and the switches' wiring. The
+    run must land between 85% and 95% of the model, and within 92% to 97% once the phase loss is
+    taken out. That catches a factor of two either way, a lost half (50%) and a deficit that
+    doubles (88%)."""
     found = recorded_run()
     point = sizing.DesignPoint()
     model = math.sqrt(2 * sizing.evaluate(point, 63).pout * point.load_ohm)
-    assert 1e3 * model == pytest.approx(411.2, abs=0.05)
+    assert 1e3 * model == pytest.approx(480.4, abs=0.05)
     assert 0.85 < found["fundamental_mv"] / (1e3 * model) < 0.95
 
     # the phase loss alone, from the run's own unit phase
     phase = math.cos(math.radians((60 + found["unit_phase_error_deg"]) / 2)) / math.cos(math.radians(30))
-    assert phase == pytest.approx(0.929, abs=0.002)
-    assert 0.95 < found["fundamental_mv"] / (1e3 * model * phase) < 1.0
+    assert phase == pytest.approx(0.997, abs=0.002)
+    assert 0.92 < found["fundamental_mv"] / (1e3 * model * phase) < 0.97
     assert found["code"] == 63 and (found["a_state"], found["b_state"]) == (15, 16)
 
 

@@ -396,9 +396,9 @@ def test_on_resistance(typical):
 
 
 @pytest.mark.xfail(strict=False, reason=(
-    "The OUT edges read about 3 times 2.2 R_on C at tt (49 ps against 14 to 18 ps), because "
-    "the inverter follows the 95 to 105 ps edges of drive, and even after an ideal step at its "
-    "gate the edge is about twice 2.2 R_on C (a 50 mV R_on is the linear-region value)."))
+    "The OUT edges read about 4 to 5 times 2.2 R_on C at tt (21 to 23 ps against 4.3 to 5.5 ps), "
+    "because the output inverter follows the 52 to 55 ps edges of the second inverter, and the "
+    "50 mV R_on is the linear-region value; the first slice read 49 ps against 14 to 18 ps."))
 def test_out_edges_against_rc(typical):
     load_f = (UNIT_FF + OUT_JUNCTION_FF) * 1e-15
     assert typical["rise_ps"] == pytest.approx(2.2 * typical["ron_p_ohm"] * load_f * 1e12, rel=0.3)

@@ -16,24 +16,26 @@ from alfscpaprims.measure import MeasureError  # noqa: E402
 from alfscpaprims.measure.block import implied_inl  # noqa: E402
 
 CODES = (63, 32)
-SHOWN = ("fundamental_mv", "msb_phase_error_deg", "unit_phase_error_deg", "duty_a_pct", "duty_b_pct",
+SHOWN = ("a_state", "b_state", "fundamental_mv", "msb_phase_error_deg", "unit_phase_error_deg", "duty_a_pct", "duty_b_pct",
          "phase_error_deg", "idd_avg_ma", "efficiency_pct")
 
 
 def report_line(text, corner):
-    lines = [line for line in text.splitlines() if re.match(rf"block {corner}( code=[0-9.]+)?: ", line)]
+    lines = [line for line in text.splitlines() if re.match(rf"block {corner}( \w+=[0-9.]+)*: ", line)]
     if len(lines) != 1:
         raise MeasureError(f"signoff printed {len(lines)} report lines of the block bench at {corner}, not one")
     return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.e]+)", lines[0])}
 
 
-def run(corner, code, folder, reuse=False):
+def run(corner, code, folder, reuse=False, states=None):
     out = folder / f"{corner}_code{code}"
     earlier = folder / f"{corner}_code{code}.txt"
     if reuse and earlier.is_file():
         return report_line(earlier.read_text(), corner)
     command = ["signoff", "sim", "signoff/scpa6.toml", "block", "--corner", corner, "--samples", "0",
                "--at", f"code={code}", "--out", str(out)]
+    if states:
+        command += ["--at", f"state_a={states[0]}", "--at", f"state_b={states[1]}"]
     done = subprocess.run(command, capture_output=True, text=True)
     (folder / f"{corner}_code{code}.txt").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -41,6 +43,9 @@ def run(corner, code, folder, reuse=False):
     found = report_line(done.stdout, corner)
     if found.get("code") != code:
         raise MeasureError(f"the run at {corner} read code {found.get('code')}, not {code}")
+    if states and (found.get("a_state"), found.get("b_state")) != tuple(states):
+        raise MeasureError(f"the run at {corner} read states {found.get('a_state')} and {found.get('b_state')}, "
+                           f"not {states[0]} and {states[1]}")
     return found
 
 
@@ -49,13 +54,20 @@ def main():
     parser.add_argument("folder", type=Path, help="folder for the runs and their output")
     parser.add_argument("--corner", default="tt,ss_hot,ff_cold")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--states", default="",
+                        help="tuner states per corner, as tt=19/18,ss_hot=30/30 (default: the deck's)")
     parser.add_argument("--reuse", action="store_true", help="read the output of earlier runs in the folder where there is one")
     arguments = parser.parse_args()
     arguments.folder.mkdir(parents=True, exist_ok=True)
     corners = arguments.corner.split(",")
+    states = {}
+    for item in filter(None, arguments.states.split(",")):
+        corner, pair = item.split("=")
+        states[corner] = tuple(int(state) for state in pair.split("/"))
     jobs = [(corner, code) for corner in corners for code in CODES]
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        results = dict(zip(jobs, pool.map(lambda job: run(*job, arguments.folder.resolve(), arguments.reuse), jobs)))
+        results = dict(zip(jobs, pool.map(
+            lambda job: run(*job, arguments.folder.resolve(), arguments.reuse, states.get(job[0])), jobs)))
     for corner in corners:
         for code in CODES:
             found = results[corner, code]

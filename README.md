@@ -167,7 +167,7 @@ the 16 x 8 unit cells of cap_array holds its own switch slice under its MIM, the
 included. Tree A sits left of the array and its copy turned by 180 degrees right of it, so that
 every leaf lands on exactly one slice of its half. The two duty_tuner_n sit side by side below
 the array, in the same orientation and one guard ring, and their outputs reach the two trees by
-Metal4 routes of the same length (140 um). The LO inputs reach the tuners by routes of the same
+Metal4 routes of the same length (about 185 um). The LO inputs reach the tuners by routes of the same
 shape. A p+ guard ring on VSS surrounds the block, which covers 23161 um2 with its pins.
 
 At full code at tt, with the tuners at the duty bench's states, the block puts 371.6 mV of
