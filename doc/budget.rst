@@ -634,3 +634,46 @@ stage, so about 84 minutes in all. On 8 cores the spec runs share the cores with
 and the new fault runs stand beside the duty fault, which already takes 24 minutes, so the run
 should stay near 50 minutes. Both are projections, not runs.
 
+
+The tapered slice
+-----------------
+
+The tapered slice, the LO taper and the larger pitch do not fit CI's hour yet, and this state
+is kept on a branch until they do. ``.ci/run`` ran from clean clones with empty HOMEs on
+commit 56c9104, on cores 2 to 7 (``taskset -c 2-7``) and on cores 0 and 1 at the same time.
+The 6-core run was green, with every fault caught, in 88 minutes. The 2-core run took 1536 s
+for its spec stage alone and was still in its faults when this was written:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 6 cores, s
+     - first slice, 8 cores, s
+   * - venvs, layout, then klayout-pex of the seven cells beside pytest (1096 tests, one listed miss)
+     - 1886
+     - 1112 to 1155
+   * - drc, lvs and pex, side by side
+     - 67
+     - 35 to 42
+   * - spec stage (weights at five corners, duty at five corners and ten samples at tt)
+     - 616
+     - 281 to 388
+   * - faults (tuner_step_missized runs its ten duty samples one after another)
+     - 2816
+     - 1437 to 1627
+   * - whole ``.ci/run``
+     - 5319 (88 min 39 s)
+     - 2832 to 3172
+
+Two costs grew. klayout-pex of the flat scpa6 took 31 minutes at a 1 um halo (doc/extraction.rst,
+The halo), against about 17 minutes at 2 um with the first slice, because the slices add about
+60% more Metal1, Metal2 and poly edges and the 2.5D engine's time per edge grew with them. One
+duty run at tt now takes about 4.7 minutes against about 2.9, with 36 transistors per slice
+instead of 14, six tree stages, and output edges of 22 ps that the simulator must resolve. The
+fault re-runs the row's ten samples one after another, so it alone takes about 47 minutes.
+
+Ways back into the hour, none of them tried yet: fewer, taller fingers in the slice's inverters
+and in the tree's row inverters and taper (fewer edges for klayout-pex and fewer Magic
+transistors in the duty bench), a time step for the duty bench chosen again by the convergence
+rule with the tapered slice, and a halo below 1 um with its own comparison.

@@ -386,4 +386,4 @@ budget is set from measured costs. One reviewer worked cases through the change 
      - The block is simulated on the klayout-pex netlist with fingers merged with m and KLU
        (doc/extraction.rst), at 5.6 to 7.2 s per ns at the five corners with the first slice.
      - doc/budget.rst, with ``.ci/run`` timed on 8 and on 2 cores at each landing that adds a
-       bench: BUDGET_SUMMARY.
+       bench: with the tapered slice CI did not fit the hour yet (Run times, The tapered slice), so that state is kept off main.
