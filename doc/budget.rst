@@ -641,29 +641,35 @@ The tapered slice
 The tapered slice, the LO taper and the larger pitch do not fit CI's hour yet, and this state
 is kept on a branch until they do. ``.ci/run`` ran from clean clones with empty HOMEs on
 commit 56c9104, on cores 2 to 7 (``taskset -c 2-7``) and on cores 0 and 1 at the same time.
-The 6-core run was green, with every fault caught, in 88 minutes. The 2-core run took 1536 s
-for its spec stage alone and was still in its faults when this was written:
+Both runs were green, with every fault caught: 88 minutes on 6 cores, past the hour, and 103
+minutes on 2 cores, inside the 110 allowed:
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - 6 cores, s
+     - 2 cores, s
      - first slice, 8 cores, s
    * - venvs, layout, then klayout-pex of the seven cells beside pytest (1096 tests, one listed miss)
      - 1886
+     - 1934
      - 1112 to 1155
    * - drc, lvs and pex, side by side
      - 67
+     - 97
      - 35 to 42
    * - spec stage (weights at five corners, duty at five corners and ten samples at tt)
      - 616
+     - 1536
      - 281 to 388
    * - faults (tuner_step_missized runs its ten duty samples one after another)
      - 2816
+     - 2729
      - 1437 to 1627
    * - whole ``.ci/run``
      - 5319 (88 min 39 s)
+     - 6201 (103 min 21 s)
      - 2832 to 3172
 
 Two costs grew. klayout-pex of the flat scpa6 took 31 minutes at a 1 um halo (doc/extraction.rst,
