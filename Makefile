@@ -18,14 +18,13 @@ SOURCES := $(wildcard alfscpaprims/*.py alfscpaprims/*/*.py)
 
 CORNERS := tt ss_hot ff_cold sf fs
 
-.PHONY: all layout signoff test pytest check-layout characterize venv kpex kpex-venv clean schematics
+.PHONY: all layout signoff test pytest check-layout characterize venv kpex kpex-block kpex-venv magic clean schematics
 
-# klayout-pex takes about a quarter of an hour on scpa6 and one core, so the other extractions and
-# the tests run beside it
+# the extractions and the tests run side by side
 JOBS ?= $(shell nproc)
 
 all:
-	$(MAKE) --jobs=$(JOBS) layout kpex
+	$(MAKE) --jobs=$(JOBS) layout kpex magic
 	$(MAKE) signoff
 
 venv: $(VENV)/.installed
@@ -76,13 +75,23 @@ build/lef/%.lef: build/gds/%.gds $(SOURCES) | $(VENV)/.installed
 	@mkdir -p $(@D)
 	$(PYTHON) -m alfscpaprims.lef $< $@
 
-# klayout-pex extraction of every signed-off cell, fingers merged with m, in its own Python 3.12
-# venv (doc/extraction.rst); signoff simulates scpa6, cap_array and mos_sampler on these netlists
+# klayout-pex extraction of every signed-off cell but the block, fingers merged with m, in its own
+# Python 3.12 venv (doc/extraction.rst); signoff simulates cap_array and mos_sampler on these
+# netlists. The block's klayout-pex run takes about 25 minutes, so only make characterize builds it.
 KPEX_VENV ?= $(HOME)/.venvs/kpex
 KPEX_BASE_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
-KPEX_CELLS := $(CELLS)
+KPEX_CELLS := $(filter-out scpa6,$(CELLS))
 
 kpex: $(KPEX_CELLS:%=build/kpex/%.spice)
+
+kpex-block: build/kpex/scpa6.spice
+
+# Magic's extraction of the block, fingers merged with m; signoff simulates scpa6 on it
+magic: build/magic/scpa6.spice
+
+build/magic/scpa6.spice: build/gds/scpa6.gds build/netlist/scpa6.spice alfscpaprims/magic.py alfscpaprims/kpex.py | $(VENV)/.installed
+	@mkdir -p $(@D)
+	$(PYTHON) -m alfscpaprims.magic scpa6 --gds $< --schematic build/netlist/scpa6.spice --work build/magic/scpa6 -o $@
 
 kpex-venv: $(KPEX_VENV)/.installed
 
@@ -108,7 +117,7 @@ check-layout: build/gds/cap_array.gds build/gds/scpa6.gds
 # characterisation outside CI: the slice, the LO tree, the slice's supply current, the PMOS-based
 # tuner and the duty bench at every corner, the duty bench's tuned phase over 20 mismatch
 # samples at tt and 10 at ss_hot, and the whole block at full code at tt and ss_hot
-characterize: layout kpex
+characterize: layout kpex kpex-block magic
 	@mkdir -p build/characterize
 	for bench in slice tree supply duty_p duty; do \
 		for corner in $(CORNERS); do \
@@ -126,14 +135,14 @@ characterize: layout kpex
 	done
 	grep -h "^slice \|^tree \|^supply \|^duty_p \|^duty \|^block " build/characterize/*.txt
 
-signoff: layout kpex
+signoff: layout kpex magic
 	signoff run signoff/scpa6.toml
 
 pytest: layout | $(VENV)/.installed
 	$(PYTHON) -m pytest -q tests
 
 test:
-	$(MAKE) --jobs=$(JOBS) pytest kpex
+	$(MAKE) --jobs=$(JOBS) pytest kpex magic
 	$(MAKE) signoff
 
 clean:

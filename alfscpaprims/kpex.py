@@ -26,6 +26,7 @@ FORMS = ("m", "ng")
 HALO_UM = 1.0
 
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
+INLINE_COMMENT = re.compile(r"\s\$\s.*$")
 SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -84,7 +85,8 @@ def spice_number(text):
 def _logical_lines(path):
     lines = []
     for number, raw in enumerate(path.read_text().splitlines(), 1):
-        line = raw.strip()
+        # an inline comment, as Magic writes after a floating net's capacitor
+        line = INLINE_COMMENT.sub("", raw).strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
@@ -438,25 +440,26 @@ def cross_reference(layout, schematic):
                     problems.append(f"{kind} {second.name} only in the schematic")
     if not matched:
         shown = "; ".join(problems[:20]) + (f"; and {len(problems) - 20} more" if len(problems) > 20 else "")
-        raise ExtractionError(f"{layout.name}: klayout-pex's netlist does not match the schematic"
+        raise ExtractionError(f"{layout.name}: the extracted netlist does not match the schematic"
                               + (": " + shown if problems else ""))
     return nets, devices
 
 
-def _spice_name(node):
-    """A net that no device touches keeps kpex's name, made safe for ngspice."""
-    return "kpex_" + re.sub(r"[^A-Za-z0-9_]", "_", node)
+def _spice_name(node, tool="kpex"):
+    """A net that no device touches keeps the extractor's name, made safe for ngspice."""
+    return f"{tool}_" + re.sub(r"[^A-Za-z0-9_]", "_", node)
 
 
-def convert(raw, schematic, form="m"):
-    """kpex's netlist in the schematic's subcircuit, port order and names, fingers merged."""
+def convert(raw, schematic, form="m", tool="kpex"):
+    """An extracted flat netlist in the schematic's subcircuit, port order and names, fingers merged."""
     if raw.name != schematic.name:
-        raise ExtractionError(f"klayout-pex extracted {raw.name}, the schematic is {schematic.name}")
+        raise ExtractionError(f"{tool} extracted {raw.name}, the schematic is {schematic.name}")
     netlist = rename(raw, port_names(raw, schematic))
     netlist = replace(netlist, ports=list(schematic.ports), transistors=merge_fingers(netlist.transistors, form))
     nets, devices = cross_reference(netlist, schematic)
     known = set(schematic.ports)
-    names = {node: nets.get(node) or (node if node in known else _spice_name(node)) for node in _nodes(netlist)}
+    names = {node: nets.get(node) or (node if node in known else _spice_name(node, tool))
+             for node in _nodes(netlist)}
     netlist = rename(netlist, names)
 
     used = set()

@@ -1,30 +1,33 @@
-Extraction with klayout-pex
-===========================
+Extraction with klayout-pex and Magic
+=====================================
 
 Sign-off extracts every cell with Magic for its own checks, and Magic writes one transistor
-instance per finger: 2384 in scpa6. The block benches cost per transistor instance (device
-evaluation is most of a block transient), so we extract every signed-off cell a second time with
-the 2.5D engine of klayout-pex, merge the parallel fingers of each device into one instance with
-``m`` equal to the finger count, and hand the result to signoff with ``extracted = "..."``. In
-scpa6 that leaves 855 transistor instances.
+instance per finger: 5264 in the tapered scpa6. The block benches cost per transistor instance
+(device evaluation is most of a block transient), so we extract the signed-off cells a second
+time, merge the parallel fingers of each device into one instance with ``m`` equal to the finger
+count, and hand the result to signoff with ``extracted = "..."``. In scpa6 that leaves 1375
+transistor instances (855 with the first slice).
 
-With the tapered slice (doc/sizing.rst) scpa6 holds 1375 transistor instances after merging. The
-comparisons with Magic and between the merged forms further down were made on the first slice
-(a 5/12 um inverter after the NAND2, 855 instances) and were not repeated.
+cap_array and mos_sampler are extracted with the 2.5D engine of klayout-pex. scpa6 was too, until
+the tapered slice made that run take about 25 minutes on one core, which no longer fits CI's hour
+beside the duty fault (The block on Magic's extraction, below). Since then scpa6 is extracted by
+Magic, flat and with capacitance only, and goes through the same merging and renaming. ``make
+characterize`` still builds klayout-pex's netlist of the block, so the two can be compared.
 
-signoff simulates scpa6, cap_array and mos_sampler on these netlists. switch_slice, duty_tuner_n,
-duty_tuner_p and lo_tree stay on Magic's extraction with wire resistance (``parasitics = "rc"``),
-because their benches read edge times through the wiring and the 2.5D engine in its
-capacitance-only mode gives no resistance. Their klayout-pex netlists are built as well and are
-only compared below. Every figure of the block from this change on comes from the klayout-pex
-netlist, and each table below says which extraction it used.
+switch_slice, duty_tuner_n, duty_tuner_p and lo_tree stay on signoff's own extraction with wire
+resistance (``parasitics = "rc"``), because their benches read edge times through the wiring and
+the 2.5D engine in its capacitance-only mode gives no resistance. Their klayout-pex netlists are
+built as well and are only compared below. Each table below says which extraction it used. The
+comparisons with Magic and between the merged forms were made on the first slice (a 5/12 um
+inverter after the NAND2) and were not repeated.
 
 Running klayout-pex
 -------------------
 
 klayout-pex needs Python 3.12, so it lives in its own venv, apart from the project's venv.
 ``make kpex-venv`` builds it from ``requirements-kpex.txt``, which pins klayout-pex 0.6.12 and
-everything it pulls in, and ``make kpex`` writes build/kpex/CELL.spice for every signed-off cell.
+everything it pulls in, and ``make kpex`` writes build/kpex/CELL.spice for every signed-off cell
+but scpa6 (``make kpex-block`` adds it).
 ``make`` and ``make test`` run the extractions beside the other build steps and the tests, on as
 many jobs as the machine has cores. For one cell:
 
