@@ -387,3 +387,81 @@ budget is set from measured costs. One reviewer worked cases through the change 
        (doc/extraction.rst), at 5.6 to 7.2 s per ns at the five corners with the first slice.
      - doc/budget.rst, with ``.ci/run`` timed on 8 and on 2 cores at each landing that adds a
        bench: with the tapered slice CI did not fit the hour yet (Run times, The tapered slice), so that state is kept off main.
+
+Findings of the review of the extraction change
+-----------------------------------------------
+
+With the tapered slice CI took 89 minutes on 6 cores. The change that brought it back moves the
+block's simulation netlist from klayout-pex to Magic's flat capacitance extraction with the same
+finger merging, and redraws lo_tree with fewer, taller fingers. One reviewer worked cases through
+it with Magic, ngspice and the kit's models, given the plan, the change and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The projection counts only the duty runs. The amam and hd3 benches add 18 spec runs and
+       8 fault runs of up to 250 s each, and the faults of a row with samples run one at a
+       time (the nested signoff call of a fault carries ``-j 1``). At 250 s per block run CI
+       would take about 88 minutes on 8 cores.
+     - high
+     - The budget of this change covers the benches that exist. The fault behaviour is
+       recorded with its evidence in doc/budget.rst (The block on Magic's extraction), and the
+       amam and hd3 issues must size their runs against it.
+     - ``.ci/run`` timed on 8 and on 2 cores for this change (doc/budget.rst). Open for the
+       amam and hd3 benches.
+   * - 19
+     - Magic drops small capacitors. The kit's Magic setup sets ``ext2spice cthresh`` to 2 fF,
+       which removes every coupling under 2 fF, for example both 1.74 fF couplings of a 20 um
+       Metal2 wire between two neighbours 0.5 um away, and signoff's pex check (at least half of
+       Magic's capacitance) would not see it.
+     - high
+     - The extraction script sets ``ext2spice cthresh 0``.
+     - ``tests/test_magic.py``: the script's commands, and the merged netlist of the extracted
+       switch_slice keeping every capacitor of Magic's netlist.
+   * - 20
+     - Fewer fingers are not neutral under mismatch. The kit draws dl and dw once per instance,
+       so a 48 um PMOS as one instance of m = 12 reads 2.29% drive sigma against 0.75% as 12
+       separate fingers, and the tree's share of the untuned edge's spread grows. The finger
+       width also moves the nominal drive (NMOS +5.5%, PMOS -1.3% from 2 to 4 um fingers at
+       tt), about +0.2 point of untuned duty at tt and +0.5 at ss_hot in a chain.
+     - medium
+     - The duty rows and the phase row are measured again with the redrawn tree, at the five
+       corners and the ten samples, and the tuner range is checked against the new untuned
+       duty.
+     - The spec stage of every CI run (ten samples at tt), and the duty bench at the five
+       corners (doc/characterisation.rst).
+   * - 21
+     - Merging with m is exact only at the nominal point. One instance with m fingers takes
+       one mismatch draw where the fingers apart take m, so an inverter of 5 x 4 um NMOS and
+       12 x 4 um PMOS read a rise-delay sigma of 0.35 ps merged against 0.10 ps apart. The
+       block's sampled rows would read more PMOS mismatch than the duty bench gives the same
+       devices. This holds for klayout-pex's merge too.
+     - medium
+     - None yet, because no row with samples runs on the block. The amam issue chooses the form
+       for the sampled block rows and states it in doc/extraction.rst.
+     - Open for the amam and hd3 benches.
+   * - 22
+     - The two extractors model sidewall coupling differently. The installed Magic (8.3.629)
+       uses the full coefficient of the tech file (19.16 fF for two 100 um Metal1 lines 0.2 um
+       apart), and klayout-pex's remark on Magic before 8.3.679 implies half. The first block's
+       net-by-net ratios predate the taper.
+     - medium
+     - doc/extraction.rst names both versions and the convention, and compares the tapered
+       block on both netlists at tt and ss_hot.
+     - doc/extraction.rst (The block on Magic's extraction): fundamental 0.8 to 1.0% higher on
+       Magic's netlist, skew within 0.5 degree, implied INL at code 32 at most 0.49 LSB.
+   * - 23
+     - The documents no longer match the flow: the plan's Extraction section names klayout-pex
+       for the block, and older figures of the block came from klayout-pex.
+     - low
+     - doc/extraction.rst, doc/scpa6.rst and the README say which extraction the block is
+       signed off on, and every figure keeps the name of the netlist it came from. The plan's
+       Extraction section is not the project's to edit, so this table records the departure.
+     - This table.

@@ -439,6 +439,86 @@ the coded units, the load-current skew of case 3.1, reads 1 degree less at tt an
 ss_hot on the klayout-pex netlist, and the probes' A-B phase 0.5 to 0.7 degree further from zero.
 Both follow from the smaller trunk and slice capacitance that klayout-pex finds.
 
+The block on Magic's extraction
+-------------------------------
+
+With the tapered slice the flat scpa6 holds about 60% more edges on poly, Metal1 and Metal2, and
+klayout-pex's 2.5D engine took 25 to 28 minutes on it at a 1 um halo, on one core (the engine has
+no threads). A profile of one run spent 373 s in the sidewall and fringe pass of poly, 646 s in
+Metal1, 297 s in Metal2, 164 s in Metal3 (the LO lines over the slices), 101 s in Metal5 and under
+50 s in each other layer, plus 184 s of overlap, so the time follows the number of edge and
+neighbour pairs in the dense slices under the MIM. A 0.5 um halo took 24.4 minutes, and cutting
+the Metal1 supply rails at every slice boundary (a timing experiment on a copy of the layout) did
+not make it faster. CI starts signoff only once the block's netlist exists, and the duty fault
+then takes about 47 minutes, so this run no longer fits the hour (doc/budget.rst, The block on
+Magic's extraction).
+
+``make magic`` therefore extracts scpa6 with Magic, with the kit's Magic setup (the
+ihp-sg13g2.magicrc under $PDK_ROOT), the same tool and tech file as signoff's own extraction:
+
+.. code-block:: sh
+
+   python -m alfscpaprims.magic scpa6 --gds build/gds/scpa6.gds \
+       --schematic build/netlist/scpa6.spice --work build/magic/scpa6 -o build/magic/scpa6.spice
+
+``alfscpaprims.magic`` flattens the block as for klayout-pex, extracts it with coupling capacitance
+and no resistance, writes every capacitor (``ext2spice cthresh 0``, where the kit's setup drops
+those under 2 fF), and passes the netlist through the same merging, comparison with the schematic
+and renaming as klayout-pex's. It takes 44 s on one core. Of the 5264 transistor instances of
+Magic's netlist, 1375 remain after merging, as in klayout-pex's, with the same names. The merged
+netlist of switch_slice keeps Magic's total width per device type and every capacitor
+(``tests/test_magic.py``). A floating net's capacitor, which Magic marks with a ``$ **FLOATING``
+comment, is read like any other.
+
+The two extractors model sidewall coupling differently. klayout-pex 0.6.12 refuses to run Magic
+before 8.3.679 as its own engine, because older Magic counts each sidewall edge against the full
+coefficient of the tech file, and the installed Magic is 8.3.629. Two Metal1 lines of 100 x 0.2 um,
+0.2 um apart, drawn alone and extracted with the commands of ``alfscpaprims.magic``, read 19.16 fF
+between them, which is the full coefficient, 28.735 aF/um x L / (s - 0.05 um). signoff's checks
+use the same Magic. The net-by-net comparison above, of the first block, shows where the two
+extractions part.
+
+The tapered block on both netlists (``benches/studies/block_codes.py`` at codes 63 and 32, tuner
+states 19/18 at tt and 30/30 at ss_hot, 10 ps step), klayout-pex at a 2 um halo:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, klayout-pex
+     - tt, Magic
+     - ss_hot, klayout-pex
+     - ss_hot, Magic
+   * - fundamental at code 63 / 32, mV
+     - 449.10 / 229.14
+     - 452.83 / 231.62
+     - 375.88 / 193.16
+     - 379.75 / 195.85
+   * - INL at code 32 implied by the two, LSB
+     - 0.144
+     - 0.224
+     - 0.375
+     - 0.491
+   * - skew of the LSB units / of an MSB pair at code 63, degrees
+     - 1.03 / 1.13
+     - 1.00 / 1.23
+     - 2.33 / 2.28
+     - 2.43 / 2.74
+   * - A-B phase at the probes less 60, degrees
+     - -1.76
+     - -1.73
+     - -3.04
+     - -3.13
+   * - supply current at code 63, mA
+     - 167.0
+     - 168.3
+     - 141.2
+     - 142.1
+
+Magic's netlist reads 0.8 to 1.0% more fundamental and up to 0.1 LSB more INL at code 32. The
+skew stays within 0.5 degree of klayout-pex's, far inside the 6.5 degrees that the slice was sized
+for.
+
 Simulation cost
 ---------------
 

@@ -5,8 +5,9 @@ The cell ``scpa6`` holds the whole of release 1: cap_array with a switch slice u
 128 units, the LO tree of half A and its copy turned by 180 degrees for half B, the matched pair
 of duty_tuner_n, the code enables, the supply grid and the decoupling. ``alfscpaprims.scpa6.layout``
 draws it from the cells that sign-off also judges on their own, and signoff judges it whole (drc,
-lvs with pins and device sizes, pex). Its benches simulate the klayout-pex netlist of the block,
-with each device's fingers merged into one instance (doc/extraction.rst).
+lvs with pins and device sizes, pex). Its benches simulate Magic's capacitance extraction of the
+block, with each device's fingers merged into one instance (doc/extraction.rst). Figures further
+down name the netlist they came from.
 
 Floorplan
 ---------

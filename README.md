@@ -217,6 +217,7 @@ the generator.
 | alfscpaprims/encoder.py | tuner state to the codes of Table 8.1 |
 | alfscpaprims/tuning.py | the step model of eq. 3.15 |
 | alfscpaprims/kpex.py | the extraction with klayout-pex and the merging of fingers |
+| alfscpaprims/magic.py | the block's extraction with Magic, fingers merged |
 | alfscpaprims/sizing.py | the thesis equations and the loss model |
 | alfscpaprims/lef.py | LEF abstracts from the drawn layout |
 | alfscpaprims/checks.py | the project's own layout rule check (dummy ring, guard ring) |
@@ -255,9 +256,12 @@ Run the tests and then the sign-off:
 `make layout` builds without signing off, `make check-layout` runs the project's own
 layout rule check on cap_array and scpa6, and `make characterize` runs the characterisation
 benches outside CI. Layouts, netlists and sign-off results go to build/.
-`make kpex` extracts every cell again with klayout-pex, in its own Python 3.12 venv (`make
-kpex-venv`, from requirements-kpex.txt), and merges each device's fingers into one instance.
-signoff simulates scpa6, cap_array and mos_sampler on those netlists, and the other cells on its
-own extraction with Magic, with wire resistance (doc/extraction.rst). Each figure here names the
-extraction it came from. klayout-pex takes about a quarter of an hour on scpa6, so `make` and
-`make test` run it beside the other build steps and the tests.
+`make kpex` extracts cap_array, mos_sampler and the other cells but scpa6 again with
+klayout-pex, in its own Python 3.12 venv (`make kpex-venv`, from requirements-kpex.txt), and
+merges each device's fingers into one instance. `make magic` extracts scpa6 with Magic,
+capacitance only, and merges its fingers the same way, because klayout-pex takes about 25 minutes
+on the block (`make kpex-block` still builds that netlist, and `make characterize` uses it for
+comparison). signoff simulates cap_array and mos_sampler on the klayout-pex netlists, scpa6 on the
+merged Magic netlist, and the other cells on its own extraction with Magic, with wire resistance
+(doc/extraction.rst). Each figure here names the extraction it came from. `make` and `make test`
+run the extractions beside the other build steps and the tests.
