@@ -19,24 +19,25 @@ PORTS = ["IN", *ROWS, "VDD", "VSS"]
 
 # model, drain, gate, source, bulk, total width in um, fingers
 DEVICES = [
-    ("sg13_lv_nmos", "receiver", "IN", "VSS", "VSS", design.TREE_RECEIVER_N_W, 4),
-    ("sg13_lv_pmos", "receiver", "IN", "VDD", "VDD", design.TREE_RECEIVER_P_W, 5),
-    ("sg13_lv_nmos", "predriver", "receiver", "VSS", "VSS", design.TREE_PREDRIVER_N_W, 5),
-    ("sg13_lv_pmos", "predriver", "receiver", "VDD", "VDD", design.TREE_PREDRIVER_P_W, 10),
+    ("sg13_lv_nmos", "receiver", "IN", "VSS", "VSS", design.TREE_RECEIVER_N_W, 1),
+    ("sg13_lv_pmos", "receiver", "IN", "VDD", "VDD", design.TREE_RECEIVER_P_W, 1),
+    ("sg13_lv_nmos", "predriver", "receiver", "VSS", "VSS", design.TREE_PREDRIVER_N_W, 1),
+    ("sg13_lv_pmos", "predriver", "receiver", "VDD", "VDD", design.TREE_PREDRIVER_P_W, 2),
     ("sg13_lv_nmos", "input", "predriver", "VSS", "VSS", design.TREE_INPUT_N_W, 2),
-    ("sg13_lv_pmos", "input", "predriver", "VDD", "VDD", design.TREE_INPUT_P_W, 4),
-    ("sg13_lv_nmos", "first", "input", "VSS", "VSS", design.TREE_FIRST_N_W, 4),
+    ("sg13_lv_pmos", "input", "predriver", "VDD", "VDD", design.TREE_INPUT_P_W, 3),
+    ("sg13_lv_nmos", "first", "input", "VSS", "VSS", design.TREE_FIRST_N_W, 2),
     ("sg13_lv_pmos", "first", "input", "VDD", "VDD", design.TREE_FIRST_P_W, 9),
-    ("sg13_lv_nmos", "trunk", "first", "VSS", "VSS", design.TREE_TRUNK_N_W, 8),
-    ("sg13_lv_pmos", "trunk", "first", "VDD", "VDD", design.TREE_TRUNK_P_W, 18),
+    ("sg13_lv_nmos", "trunk", "first", "VSS", "VSS", design.TREE_TRUNK_N_W, 4),
+    ("sg13_lv_pmos", "trunk", "first", "VDD", "VDD", design.TREE_TRUNK_P_W, 15),
 ] + [device for row in ROWS for device in (
-    ("sg13_lv_nmos", row, "trunk", "VSS", "VSS", design.TREE_ROW_N_W, 3),
-    ("sg13_lv_pmos", row, "trunk", "VDD", "VDD", design.TREE_ROW_P_W, 7),
+    ("sg13_lv_nmos", row, "trunk", "VSS", "VSS", design.TREE_ROW_N_W, 2),
+    ("sg13_lv_pmos", row, "trunk", "VDD", "VDD", design.TREE_ROW_P_W, 4),
 )]
 
 # Magic extracts every finger as a transistor of its own, and the duty bench runs two trees.
-# The taper's short fingers took it from 110 to 135, and the wider row inverters to 150.
-TRANSISTOR_BUDGET = 150
+# Fingers of 10.5 um or less made 149. NMOS fingers of up to 20 um, PMOS fingers of up to
+# 12.6 um and the row inverters laid on their sides make 88.
+TRANSISTOR_BUDGET = 88
 
 
 def tree_problems(text):
@@ -172,15 +173,15 @@ def test_reference_netlist_passes():
     ("input predriver VSS VSS", "input IN VSS VSS"),
     ("predriver receiver VDD VDD", "predriver IN VDD VDD"),
     ("receiver IN VSS VSS", "receiver predriver VSS VSS"),
-    ("ng=8 m=1", "ng=7 m=1"),
-    ("ng=8 m=1", "ng=8 m=2"),
-    (f"l={design.SLICE_L}u ng=8", f"l={design.SLICE_L * 1.01}u ng=8"),
+    ("ng=9 m=1", "ng=8 m=1"),
+    ("ng=9 m=1", "ng=9 m=2"),
+    (f"l={design.SLICE_L}u ng=9", f"l={design.SLICE_L * 1.01}u ng=9"),
     ("LEAF0 trunk VSS VSS", "LEAF8 trunk VSS VSS"),
     ("trunk first VDD VDD sg13_lv_pmos", "trunk first VDD VDD sg13_lv_nmos"),
     ("first input VSS VSS", "first IN VSS VSS"),
     ("XM3 ", "XM2 "),
-    ("ng=8 m=1", "ng=8"),
-    ("ng=8 m=1", "ng=eight m=1"),
+    ("ng=9 m=1", "ng=9"),
+    ("ng=9 m=1", "ng=nine m=1"),
     ("LEAF0 LEAF8", "LEAF8 LEAF0"),
 ])
 def test_bad_device_or_port_is_caught(old, new):
@@ -208,48 +209,195 @@ def test_finger_total_is_within_the_budget():
 
 # Fingers
 
+def channels(layout, cell):
+    """Gate channels drawn in the cell as boxes, one per finger."""
+    found = tech.flat_region(layout, cell, "GatPoly") & tech.flat_region(layout, cell, "Activ")
+    return [polygon.bbox() for polygon in found.merged().each()]
+
+
 def channel_count(layout, cell):
-    """Gate channels drawn in the cell, one per finger."""
-    channels = tech.flat_region(layout, cell, "GatPoly") & tech.flat_region(layout, cell, "Activ")
-    return channels.merged().count()
+    return len(channels(layout, cell))
+
+
+def finger_widths(layout, cell):
+    """Long sides of the drawn channels in um, sorted."""
+    return sorted(round(max(channel.width(), channel.height()) * tech.DBU, 3) for channel in channels(layout, cell))
+
+
+def fed_ends(layout, cell, reach=10.0):
+    """(channel, number of its two ends whose poly carries a contact in line with it).
+
+    Only the poly joined to the channel's end counts, so that the next device's bar is not taken
+    for this one's."""
+    poly = tech.flat_region(layout, cell, "GatPoly")
+    contacts = tech.flat_region(layout, cell, "Cont") & poly
+    grow = tech.um(reach)
+    found = []
+    for channel in channels(layout, cell):
+        if channel.height() > channel.width():
+            ends = (db.Box(channel.left, channel.top, channel.right, channel.top + grow),
+                    db.Box(channel.left, channel.bottom - grow, channel.right, channel.bottom))
+        else:
+            ends = (db.Box(channel.right, channel.bottom, channel.right + grow, channel.top),
+                    db.Box(channel.left - grow, channel.bottom, channel.left, channel.top))
+        joined = [(poly & db.Region(end)).merged().interacting(db.Region(channel.enlarged(1, 1))) for end in ends]
+        found.append((channel, sum(not (contacts & piece).is_empty() for piece in joined)))
+    return found
 
 
 def test_drawn_fingers_match_the_schematic(drawn):
     assert channel_count(*drawn) == sum(device[-1] for device in DEVICES)
+    expected = sorted(round(width / fingers, 3) for *_, width, fingers in DEVICES for _ in range(fingers))
+    assert finger_widths(*drawn) == expected
 
 
-def test_channels_of_a_hand_drawn_device():
+def test_row_inverters_lie_on_their_sides(drawn):
+    lying = [channel for channel in channels(*drawn) if channel.width() > channel.height()]
+    row_fingers = sum(device[-1] for device in DEVICES if device[1].startswith("LEAF"))
+    assert len(lying) == row_fingers == 48
+
+
+def test_long_fingers_are_fed_at_both_ends(drawn):
+    found = fed_ends(*drawn)
+    assert all(count >= 1 for _, count in found)
+    long = [count for channel, count in found if max(channel.width(), channel.height()) > tech.um(lo_tree.PMOS_FINGER)]
+    # the NMOS fingers of the first stage and the trunk
+    assert len(long) == 2 + 4 and set(long) == {2}
+
+
+def hand_drawn_device(contacted=(True, True)):
+    """Two upright fingers on one Activ, with a poly bar and contacts at either end as asked."""
     layout = db.Layout()
     layout.dbu = tech.DBU
     cell = layout.create_cell("fingers")
     box(cell, layout, "Activ", 0, 0, 2, 1)
     for x in (0.5, 1.2, 3.0):
-        box(cell, layout, "GatPoly", x, -0.2, x + 0.13, 1.2)
+        box(cell, layout, "GatPoly", x, -0.4, x + 0.13, 1.4)
+    for y, wanted in zip((-0.4, 1.1), contacted):
+        box(cell, layout, "GatPoly", 0.4, y, 3.2, y + 0.3)
+        if wanted:
+            for x in (0.485, 1.185):
+                box(cell, layout, "Cont", x, y + 0.07, x + 0.16, y + 0.23)
+    return layout, cell
+
+
+def test_channels_of_a_hand_drawn_device():
+    layout, cell = hand_drawn_device()
     assert channel_count(layout, cell) == 2
+    assert finger_widths(layout, cell) == [1.0, 1.0]
+    assert [count for _, count in fed_ends(layout, cell)] == [2, 2]
+    assert [count for _, count in fed_ends(*hand_drawn_device(contacted=(True, False)))] == [1, 1]
+    assert [count for _, count in fed_ends(*hand_drawn_device(contacted=(False, False)))] == [0, 0]
     assert channel_count(layout, layout.create_cell("empty")) == 0
 
 
-# Taper and IN
+# Bars
 
-def test_stages_stack_from_row_zero_to_the_root():
-    gates = lo_tree.stage_gates()
-    assert len(gates) == len(lo_tree.STAGES) == 5
-    for below, (low, high) in zip(lo_tree.STAGES, zip(gates, gates[1:])):
-        assert high - low == pytest.approx(below.step, abs=1e-9)
-    assert gates[0] >= lo_tree.row_gate_y(0) - 1e-9
-    assert gates[-1] + lo_tree.drain_floor(lo_tree.TRUNK_INVERTER) == pytest.approx(lo_tree.root_y(), abs=1e-9)
+@pytest.mark.parametrize("inverter", lo_tree.STAGES + (lo_tree.ROW_INVERTER,))
+def test_bars_alternate_over_the_fingers(inverter):
+    found = lo_tree.bars(inverter)
+    heights = [y for y, _ in found]
+    assert [kind for _, kind in found] == ["SD"[index % 2] for index in range(len(found))]
+    assert heights == sorted(heights)
+    assert max(high - low for low, high in zip(heights, heights[1:])) <= lo_tree.BAR_PITCH + 0.005
+    ranges = lo_tree.via_ranges(inverter)
+    assert heights[0] == min(low for low, _ in ranges.values())
+    assert heights[-1] == max(high for _, high in ranges.values())
 
 
-@pytest.mark.parametrize("past, fails", [(0.0, False), (0.01, True)])
-def test_a_taper_below_row_zero_is_caught(monkeypatch, past, fails):
-    room = lo_tree.stage_gates()[0] - lo_tree.row_gate_y(0)
-    root = lo_tree.root_y()
-    monkeypatch.setattr(lo_tree, "root_y", lambda: root - room - past)
+@pytest.mark.parametrize("short, fails", [(0.0, False), (0.005, True)])
+def test_an_nmos_out_of_reach_of_every_drain_bar_is_caught(monkeypatch, short, fails):
+    # bars BAR_PITCH apart from 0.5 um up, sources first, so the first drain bar is one pitch up
+    drain = 0.5 + lo_tree.BAR_PITCH
+    monkeypatch.setattr(lo_tree, "via_ranges", lambda inverter: {"n": (0.5, drain - short), "p": (0.5, 10.5)})
+    bars = lo_tree.bars.__wrapped__
     if fails:
-        with pytest.raises(AssertionError, match="below row 0"):
+        with pytest.raises(ValueError, match="no drain bar"):
+            bars(lo_tree.ROW_INVERTER)
+    else:
+        assert bars(lo_tree.ROW_INVERTER)[1] == (drain, "D")
+
+
+@pytest.mark.parametrize("finger, fails", [(lo_tree.PMOS_FINGER, False), (lo_tree.PMOS_FINGER + 0.005, True)])
+def test_a_pmos_finger_past_the_model_limit_is_caught(finger, fails):
+    width = round(2 * finger, 3)
+    if fails:
+        with pytest.raises(ValueError, match="longer than"):
+            lo_tree.inverter(5.0, width, 1, 2)
+    else:
+        assert lo_tree.inverter(5.0, width, 1, 2).pmos.width == pytest.approx(finger)
+
+
+@pytest.mark.parametrize("inverter", lo_tree.STAGES + (lo_tree.ROW_INVERTER,))
+def test_pmos_fingers_keep_to_the_model_limit(inverter):
+    assert inverter.pmos.width <= lo_tree.PMOS_FINGER
+
+
+@pytest.mark.parametrize("offset, fails", [(0.0, False), (-0.005, True)])
+def test_an_anchor_off_the_strips_is_caught(offset, fails):
+    low = min(found[0] for found in lo_tree.via_ranges(lo_tree.TRUNK_INVERTER).values())
+    anchor = round(low + offset, 3)
+    if fails:
+        with pytest.raises(ValueError, match="off the strips"):
+            lo_tree.bars(lo_tree.TRUNK_INVERTER, anchor)
+    else:
+        assert lo_tree.bars(lo_tree.TRUNK_INVERTER, anchor)[0] == (anchor, "D")
+
+
+# Stages and IN
+
+def test_stages_stand_in_one_stack_from_in():
+    gates = dict(zip(lo_tree.STACK, lo_tree.stage_gates()))
+    receiver, predriver, trunk, first, feeder = (gates[inverter] for inverter in lo_tree.STACK)
+    assert len(gates) == 5 and lo_tree.STACK[2] is lo_tree.TRUNK_INVERTER
+    assert receiver + lo_tree.RECEIVER_INVERTER.top == pytest.approx(lo_tree.IN_Y, abs=1e-9)
+    assert predriver - receiver == pytest.approx(lo_tree.RECEIVER_INVERTER.step, abs=1e-9)
+    assert trunk - predriver >= lo_tree.PREDRIVER_INVERTER.step
+    assert first - trunk == pytest.approx(lo_tree.TRUNK_INVERTER.step, abs=1e-9)
+    assert feeder - first == pytest.approx(lo_tree.FIRST_INVERTER.step, abs=1e-9)
+    assert lo_tree.root_y() - trunk == pytest.approx(lo_tree.TRUNK_ROOT, abs=1e-9)
+
+
+def trunk_reach():
+    """The root's lowest and highest heights on the trunk, from the trunk's lower gate bar."""
+    ranges = lo_tree.via_ranges(lo_tree.TRUNK_INVERTER)
+    return max(low for low, _ in ranges.values()), min(high for _, high in ranges.values())
+
+
+@pytest.mark.parametrize("edge, past, fails", [(0, 0.0, False), (0, -0.005, True), (1, 0.0, False), (1, 0.005, True)])
+def test_a_root_off_the_trunk_is_caught(monkeypatch, edge, past, fails):
+    monkeypatch.setattr(lo_tree, "TRUNK_ROOT", round(trunk_reach()[edge] + past, 3))
+    if fails:
+        with pytest.raises(ValueError, match="off its drains"):
             lo_tree.stage_gates()
     else:
-        assert lo_tree.stage_gates()[0] == pytest.approx(lo_tree.row_gate_y(0), abs=1e-9)
+        assert len(lo_tree.stage_gates()) == 5
+
+
+@pytest.mark.parametrize("past, fails", [(0.0, False), (0.005, True)])
+def test_a_trunk_on_the_predriver_is_caught(monkeypatch, past, fails):
+    predriver = lo_tree.stage_gates()[1]
+    lowest = predriver + lo_tree.PREDRIVER_INVERTER.step
+    monkeypatch.setattr(lo_tree, "root_y", lambda: round(lowest + lo_tree.TRUNK_ROOT - past, 3))
+    if fails:
+        with pytest.raises(ValueError, match="overlaps the predriver"):
+            lo_tree.stage_gates()
+    else:
+        assert lo_tree.stage_gates()[2] == pytest.approx(lowest, abs=1e-9)
+
+
+@pytest.mark.parametrize("narrower, fails", [(0.0, False), (0.005, True)])
+def test_a_column_too_narrow_for_the_stages_is_caught(monkeypatch, narrower, fails):
+    plan = lo_tree.column_plan()
+    n_left = min(plan.stages - stage.gap / 2 - stage.nmos.span for stage in lo_tree.STAGES)
+    room = n_left - lo_tree.BLOCK_GAP - (plan.ring_left + lo_tree.RING)
+    assert room > 0
+    monkeypatch.setattr(lo_tree, "COLUMN_WIDTH", round(lo_tree.COLUMN_WIDTH - room - narrower, 3))
+    if fails:
+        with pytest.raises(ValueError, match="past the column's left ring"):
+            lo_tree.column_plan()
+    else:
+        assert lo_tree.column_plan().ring_left == pytest.approx(n_left - lo_tree.BLOCK_GAP - lo_tree.RING)
 
 
 def test_in_pin_is_where_the_route_lands(drawn):
@@ -263,7 +411,20 @@ def test_in_pin_is_where_the_route_lands(drawn):
     assert len(boxes) == 1
     pin_box = boxes[0].to_dtype(tech.DBU)
     assert pin_box.left == pytest.approx(x) and pin_box.center().y == pytest.approx(y)
-    assert y == pytest.approx(lo_tree.stage_gates()[0])
+    assert y == pytest.approx(lo_tree.IN_Y)
+
+
+def test_supply_taps_land_on_the_spine_and_the_ring(drawn):
+    layout, cell = drawn
+    plan = lo_tree.column_plan()
+    metal = tech.flat_region(layout, cell, "Metal1")
+    taps = lo_tree.supply_taps()
+    for net, found in taps.items():
+        tap_box = db.DBox(*found).to_itype(tech.DBU)
+        assert (db.Region(tap_box) - metal).is_empty(), net
+    assert plan.spine[0] < taps["VDD"][0] < taps["VDD"][2] < plan.spine[1]
+    assert taps["VSS"][1] == lo_tree.column_bottom() and taps["VSS"][3] == pytest.approx(lo_tree.column_bottom() + lo_tree.RING)
+    assert db.DBox(*taps["VSS"]).bottom == pytest.approx(cell.dbbox().bottom + 0.1)
 
 
 # Leaves

@@ -7,7 +7,7 @@ E {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 -360 0 0 {name=MP_RECEIVER
 l=0.13u
 w=12u
-ng=5
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -15,7 +15,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 -240 0 0 {name=MN_RECEIVER
 l=0.13u
 w=5u
-ng=4
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -39,7 +39,7 @@ C {lab_pin.sym} -520 -300 0 1 {name=l106 sig_type=std_logic lab=receiver}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -360 0 0 {name=MP_PREDRIVER
 l=0.13u
 w=24u
-ng=10
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -47,7 +47,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -240 0 0 {name=MN_PREDRIVER
 l=0.13u
 w=10u
-ng=5
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -73,7 +73,7 @@ T {Row inverters, one per core row. Each output is named after the first leaf of
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=MP_INPUT
 l=0.13u
 w=36u
-ng=4
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -113,7 +113,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -240 0 0 {name=MN_FIRST
 l=0.13u
 w=40u
-ng=4
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -137,7 +137,7 @@ C {lab_pin.sym} 380 -300 0 1 {name=l12 sig_type=std_logic lab=first}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -360 0 0 {name=MP_TRUNK
 l=0.13u
 w=189u
-ng=18
+ng=15
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -145,7 +145,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -240 0 0 {name=MN_TRUNK
 l=0.13u
 w=80u
-ng=8
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -169,7 +169,7 @@ C {lab_pin.sym} 680 -300 0 1 {name=l18 sig_type=std_logic lab=trunk}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -360 0 0 {name=MP_ROW0
 l=0.13u
 w=45.5u
-ng=7
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -177,7 +177,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -240 0 0 {name=MN_ROW0
 l=0.13u
 w=21u
-ng=3
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -201,7 +201,7 @@ C {opin.sym} 1380 -300 0 0 {name=p24 lab=LEAF0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -360 0 0 {name=MP_ROW1
 l=0.13u
 w=45.5u
-ng=7
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -209,7 +209,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -240 0 0 {name=MN_ROW1
 l=0.13u
 w=21u
-ng=3
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -233,7 +233,7 @@ C {opin.sym} 1680 -300 0 0 {name=p30 lab=LEAF8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -360 0 0 {name=MP_ROW2
 l=0.13u
 w=45.5u
-ng=7
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -241,7 +241,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -240 0 0 {name=MN_ROW2
 l=0.13u
 w=21u
-ng=3
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -265,7 +265,7 @@ C {opin.sym} 1980 -300 0 0 {name=p36 lab=LEAF16}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -360 0 0 {name=MP_ROW3
 l=0.13u
 w=45.5u
-ng=7
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -273,7 +273,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -240 0 0 {name=MN_ROW3
 l=0.13u
 w=21u
-ng=3
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -297,7 +297,7 @@ C {opin.sym} 2280 -300 0 0 {name=p42 lab=LEAF24}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -40 0 0 {name=MP_ROW4
 l=0.13u
 w=45.5u
-ng=7
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -305,7 +305,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 80 0 0 {name=MN_ROW4
 l=0.13u
 w=21u
-ng=3
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -329,7 +329,7 @@ C {opin.sym} 1380 20 0 0 {name=p48 lab=LEAF32}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -40 0 0 {name=MP_ROW5
 l=0.13u
 w=45.5u
-ng=7
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -337,7 +337,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 80 0 0 {name=MN_ROW5
 l=0.13u
 w=21u
-ng=3
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -361,7 +361,7 @@ C {opin.sym} 1680 20 0 0 {name=p54 lab=LEAF40}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -40 0 0 {name=MP_ROW6
 l=0.13u
 w=45.5u
-ng=7
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -369,7 +369,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 80 0 0 {name=MN_ROW6
 l=0.13u
 w=21u
-ng=3
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -393,7 +393,7 @@ C {opin.sym} 1980 20 0 0 {name=p60 lab=LEAF48}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -40 0 0 {name=MP_ROW7
 l=0.13u
 w=45.5u
-ng=7
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -401,7 +401,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 80 0 0 {name=MN_ROW7
 l=0.13u
 w=21u
-ng=3
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

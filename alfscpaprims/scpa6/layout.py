@@ -576,25 +576,15 @@ def _block_bottom():
 def _tree_supplies(top, layout, b_trans):
     """Tree A's spine and ring to the bottom collectors; tree B's, turned, to the top ones."""
     boxes = collectors()
-    plan = lo_tree.column_plan()
-    spine_x = (snap(plan.spine[0] + 0.1), snap(plan.spine[1] - 0.1))
-    ring_x = (snap(plan.spine[0] - 5.13), snap(plan.spine[0] - 4.33))
+    taps = lo_tree.supply_taps()
     for where, trans in (("bottom", db.DTrans()), ("top", b_trans)):
-        vdd = boxes[("VDD", where)]
-        vss = boxes[("VSS", where)]
-        spine = trans * db.DBox(spine_x[0], -5.3, spine_x[1], 0.7)
-        via_on_spine = trans * db.DBox(spine_x[0], 0.3, spine_x[1], 0.7)
-        ring_via = trans * db.DBox(ring_x[0], -1.355, ring_x[1], -0.755)
-        ring_tap = ring_via
-        spine = db.DBox(spine.left, min(spine.bottom, vdd[1]) if where == "bottom" else spine.bottom,
-                        spine.right, max(spine.top, vdd[3]) if where == "top" else spine.top)
-        box(top, layout, "Metal2", spine.left, spine.bottom, spine.right, spine.top)
-        _via_fill(top, layout, "Via1", via_on_spine.left, via_on_spine.bottom, via_on_spine.right, via_on_spine.top)
-        _via_fill(top, layout, "Via2", spine.left, vdd[1], spine.right, vdd[3])
-        ring_tap = db.DBox(ring_tap.left, min(ring_tap.bottom, vss[1]), ring_tap.right, max(ring_tap.top, vss[3]))
-        box(top, layout, "Metal2", ring_tap.left, ring_tap.bottom, ring_tap.right, ring_tap.top)
-        _via_fill(top, layout, "Via1", ring_via.left, ring_via.bottom, ring_via.right, ring_via.top)
-        _via_fill(top, layout, "Via2", ring_tap.left, vss[1], ring_tap.right, vss[3])
+        for net in ("VDD", "VSS"):
+            collector = boxes[(net, where)]
+            via = trans * db.DBox(*taps[net])
+            strap = db.DBox(via.left, min(via.bottom, collector[1]), via.right, max(via.top, collector[3]))
+            box(top, layout, "Metal2", strap.left, strap.bottom, strap.right, strap.top)
+            _via_fill(top, layout, "Via1", via.left, via.bottom, via.right, via.top)
+            _via_fill(top, layout, "Via2", strap.left, collector[1], strap.right, collector[3])
 
 
 def _block_ring(top, layout, tuners):
