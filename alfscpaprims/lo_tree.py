@@ -258,12 +258,12 @@ def inverter(n_width, p_width, n_fingers, p_fingers, both_ends=True):
 # Magic extracts every finger as a transistor of its own and the duty bench simulates two trees,
 # so the fingers are as long as the column and the PMOS model allow. The stages stand in one
 # stack and the row inverters lie on their sides, where a 4 x 11.375 um PMOS fits the column.
-# Fingers of 15 and 20 um are fed from both ends. The riser that does it adds a few fF of
-# coupling to the gate, so fingers of 12.6 um or less are fed from the lower bar alone, except
-# in the receiver, whose upper strap takes IN.
+# The 20 um fingers are fed from both ends. The riser that does it adds a few fF of coupling to
+# the gate, so fingers of 12.6 um or less are fed from the lower bar alone, except in the
+# receiver, whose upper strap takes IN.
 RECEIVER_INVERTER = inverter(design.TREE_RECEIVER_N_W, design.TREE_RECEIVER_P_W, 1, 1)
 PREDRIVER_INVERTER = inverter(design.TREE_PREDRIVER_N_W, design.TREE_PREDRIVER_P_W, 1, 2, both_ends=False)
-INPUT_INVERTER = inverter(design.TREE_INPUT_N_W, design.TREE_INPUT_P_W, 2, 3)
+INPUT_INVERTER = inverter(design.TREE_INPUT_N_W, design.TREE_INPUT_P_W, 2, 3, both_ends=False)
 FIRST_INVERTER = inverter(design.TREE_FIRST_N_W, design.TREE_FIRST_P_W, 2, 9)
 TRUNK_INVERTER = inverter(design.TREE_TRUNK_N_W, design.TREE_TRUNK_P_W, 4, 15)
 ROW_INVERTER = inverter(design.TREE_ROW_N_W, design.TREE_ROW_P_W, 2, 4, both_ends=False)

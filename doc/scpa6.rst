@@ -28,6 +28,19 @@ pair's position is solved for equal lengths (``layout.tuner_placement``). The LO
 from the bottom edge to the tuners by routes of the same shape, and the tuners' code bits run
 straight down to their pins.
 
+Each buffer column holds 88 transistors as Magic extracts them, one per finger, where it held
+149, because the duty bench's run time follows that count. The stages stand in one stack with
+upright fingers. The receiver is at the bottom and takes IN on its upper gate strap, and the
+predriver stands on it. Above them the trunk stands where its drains cross the height of the
+row tree's root, with the first and input stages on top, so that the LO comes down from stage
+to stage and only the predriver's output climbs past them on Metal3. NMOS fingers run to 20 um,
+but PMOS fingers stop at 12.6 um, because the kit's PMOS model drives less per um on longer
+fingers (12% less at 18 um at ss_hot). The 20 um fingers get a gate bar at each end, joined by a
+Metal1 riser in the N-P gap, and so does the receiver, whose upper strap takes IN. Each row inverter lies on its side in its row, 2 x 10.5 um of NMOS
+under 4 x 11.375 um of PMOS, with its gate fed from the lanes at one end and its output taken to
+the row's feed from the drain bar nearest the ring. Sources and drains leave every device on
+Metal2 bars 1 um apart across the fingers.
+
 The block measures 273.8 x 139.3 um with its pins, 38153 um2 (figure ``scpa6.area_um2`` of the
 sign-off run), inside the 40000 um2 of the stretch row. With the first slice and the 7.6 x 8.6 um
 pitch it measured 211.8 x 109.3 um (23161 um2).
