@@ -42,9 +42,10 @@ under 4 x 11.375 um of PMOS, with its gate fed from the lanes at one end and its
 the row's feed from the drain bar nearest the ring. Sources and drains leave every device on
 Metal2 bars 1 um apart across the fingers.
 
-The block measures 273.8 x 139.3 um with its pins, 38153 um2 (figure ``scpa6.area_um2`` of the
+The block measures 275.3 x 139.3 um with its pins, 38359 um2 (figure ``scpa6.area_um2`` of the
 sign-off run), inside the 40000 um2 of the stretch row. With the first slice and the 7.6 x 8.6 um
-pitch it measured 211.8 x 109.3 um (23161 um2).
+pitch it measured 211.8 x 109.3 um (23161 um2), and with the tapered slice and the first finger
+plan of the tree 273.8 x 139.3 um (38153 um2).
 
 Ports
 -----
