@@ -129,80 +129,91 @@ characterize``) gave:
      - sf
      - fs
    * - delay IN to the probe's row, ps
-     - 231.3
-     - 334.0
-     - 170.1
-     - 229.2
-     - 234.4
+     - 231.4
+     - 335.1
+     - 169.9
+     - 229.0
+     - 234.9
    * - latency LO to the probe's row, ps
-     - 342.3
-     - 505.3
-     - 246.9
-     - 338.5
-     - 347.4
+     - 343.1
+     - 507.4
+     - 247.2
+     - 338.9
+     - 348.7
    * - skew between rows, rise / fall, ps
-     - 2.5 / 1.2
-     - 2.6 / 1.2
-     - 2.4 / 1.2
-     - 2.4 / 1.2
-     - 2.5 / 1.2
+     - 3.3 / 2.7
+     - 3.4 / 2.6
+     - 3.2 / 2.7
+     - 3.2 / 2.8
+     - 3.4 / 2.7
    * - tuner output rise / fall, ps
-     - 40.1 / 40.0
-     - 60.0 / 61.6
-     - 28.5 / 29.6
-     - 37.1 / 41.5
-     - 43.2 / 39.1
+     - 41.9 / 41.3
+     - 62.7 / 63.5
+     - 29.7 / 30.6
+     - 38.6 / 42.9
+     - 45.4 / 40.3
    * - tree IN (end of route) rise / fall, ps
-     - 44.8 / 45.0
-     - 63.4 / 65.4
-     - 34.7 / 37.1
-     - 41.0 / 47.5
-     - 49.0 / 43.4
+     - 48.4 / 47.0
+     - 67.4 / 67.7
+     - 37.7 / 39.1
+     - 43.8 / 49.7
+     - 53.1 / 45.1
    * - receiver rise / fall, ps
-     - 52.5 / 53.3
-     - 72.2 / 82.7
-     - 37.3 / 41.1
-     - 45.5 / 57.6
-     - 58.5 / 49.5
+     - 56.0 / 50.2
+     - 79.3 / 73.2
+     - 39.6 / 40.6
+     - 49.0 / 54.1
+     - 61.5 / 47.0
    * - predriver rise / fall, ps
-     - 39.7 / 37.8
-     - 57.2 / 56.0
-     - 29.1 / 29.3
-     - 36.8 / 39.9
-     - 43.1 / 36.3
+     - 42.7 / 38.3
+     - 61.5 / 56.2
+     - 31.2 / 30.2
+     - 39.1 / 40.1
+     - 46.9 / 37.1
    * - input stage rise / fall, ps
-     - 66.3 / 58.7
-     - 94.6 / 80.7
-     - 47.7 / 48.0
-     - 60.5 / 62.1
-     - 70.4 / 55.4
+     - 68.5 / 58.9
+     - 98.4 / 82.3
+     - 49.0 / 48.3
+     - 62.4 / 63.2
+     - 72.8 / 55.1
    * - first stage rise / fall, ps
-     - 64.1 / 60.6
-     - 88.4 / 80.4
-     - 48.3 / 49.6
-     - 61.2 / 61.7
-     - 66.7 / 59.7
+     - 64.9 / 55.5
+     - 90.3 / 74.7
+     - 48.6 / 45.4
+     - 61.7 / 57.0
+     - 67.6 / 54.2
    * - trunk rise / fall, ps
-     - 57.4 / 45.3
-     - 78.5 / 65.6
-     - 42.9 / 35.6
-     - 52.1 / 46.7
-     - 63.5 / 44.5
+     - 58.0 / 46.2
+     - 79.3 / 65.4
+     - 43.2 / 37.3
+     - 52.4 / 47.6
+     - 64.4 / 45.4
    * - leaf of the probe's row, rise / fall, ps
-     - 79.0 / 71.3
-     - 98.0 / 89.0
-     - 67.5 / 63.3
-     - 75.8 / 72.3
-     - 82.2 / 70.5
+     - 78.0 / 71.5
+     - 96.6 / 88.4
+     - 66.8 / 63.8
+     - 74.9 / 72.5
+     - 81.0 / 70.9
 
-Every edge from the tuner's output to the leaf stays inside 100 ps at ss_hot, wire included.
-The slowest is the leaf at 98.0 ps, then the input stage at 94.6 ps. The tuner's output edge
-is 60 to 62 ps at ss_hot, where it was 117 ps into the old input stage (design review, finding
-16). With the unit pitch at 10.79 x 11.6 um the rows are longer, and the row inverters of
-17.25/37.5 um read 102.0 ps at the leaf at ss_hot, so they were widened to 21/45.5 um. Even rows
-carry one unit pitch more Metal3 than odd rows. The row skew of 1 to 3 ps is between row ports
-that differ in where their wire joins the trunk's tree, and is common to both halves, because
-half B is the same cell turned.
+Every edge that the bench prints, from the tuner's output to the leaf, stays inside 100 ps at
+ss_hot, wire included. The slowest is the input stage's rise at 98.4 ps, then the leaf at
+96.6 ps. The tuner's output edge is 62 to 64 ps at ss_hot, where it was 117 ps into the old input
+stage (design review, finding 16). With the unit pitch at 10.79 x 11.6 um the rows are longer, and
+row inverters of 17.25/37.5 um read 102.0 ps at the leaf at ss_hot, so they were widened to
+21/45.5 um. Even rows carry one unit pitch more Metal3 than odd rows. The row skew of 3 ps is
+between row ports that differ in where their wire joins the trunk's tree, and is common to both
+halves, because half B is the same cell turned.
+
+The bench reads each stage at the node that Magic gives the stage's net name, which is one piece
+of the net. For the trunk that is near its drains. Probes added to the deck for one run at ss_hot
+(not kept) read 121 to 123 ps rising and 111 to 113 ps falling at the row inverters' gates, at the
+far end of the trunk's feed, in the tree as redrawn with fewer fingers and 122 to 125 ps in the
+tree before it. That edge is past the 100 ps of finding 16 and stays open (design review, finding
+16). The leaf edges, which drive the slices, are inside.
+
+The table above is of the tree redrawn with fewer, longer fingers (88 transistors where Magic
+writes one per finger, 149 before), which runs the duty bench about a fifth faster. Against the
+tree before it, the slowest edges moved by less than 4 ps, the receiver's rise by 7 ps.
 
 The route's capacitance is that of net tuned_a in the klayout-pex netlist of scpa6 (20.3 fF)
 less the tuner's OUT and the tree's IN, which the bench already holds. Both extractions of scpa6

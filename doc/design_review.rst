@@ -378,7 +378,10 @@ budget is set from measured costs. One reviewer worked cases through the change 
        pitch.
      - The tree bench is driven from an extracted duty_tuner_n at state 20 through a pi model
        of the route, and prints every stage's 10-90% edge from the tuner's output to the leaf
-       (``make characterize``): the slowest is the leaf at 98.0 ps at ss_hot, the tuner's output 60 to 62 ps.
+       (``make characterize``): the slowest it prints is the input stage at 98.4 ps at ss_hot, the
+       leaf 96.6 ps, the tuner's output 62 to 64 ps. Open: probes at the row inverters' gates,
+       at the far end of the trunk's feed, read 121 to 123 ps at ss_hot (doc/characterisation.rst,
+       LO tree).
    * - 17
      - The 2-core budget did not close on Magic's netlist. The amam and hd3 benches add 26
        block runs, and at 300 s each CI passes 110 minutes on 2 cores.
