@@ -20,10 +20,9 @@ PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 FORMS = ("m", "ng")
-# Lateral reach of sidewall and fringe capacitance in um. The kit's process stack in klayout-pex
-# gives 8 um, and with the tapered slice even 2 um took 45 minutes on scpa6, too long for CI
-# (doc/extraction.rst, The halo).
-HALO_UM = 1.0
+# Lateral reach of sidewall and fringe capacitance in um, as in the kit's process stack. At 1 um
+# cap_array's units, 5.4 um apart, all came out alike (doc/extraction.rst, The halo).
+HALO_UM = 8.0
 
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
 INLINE_COMMENT = re.compile(r"\s\$\s.*$")

@@ -679,7 +679,41 @@ duty run at tt now takes about 4.7 minutes against about 2.9, with 36 transistor
 instead of 14, six tree stages, and output edges of 22 ps that the simulator must resolve. The
 fault re-runs the row's ten samples one after another, so it alone takes about 47 minutes.
 
-Ways back into the hour, none of them tried yet: fewer, taller fingers in the slice's inverters
-and in the tree's row inverters and taper (fewer edges for klayout-pex and fewer Magic
-transistors in the duty bench), a time step for the duty bench chosen again by the convergence
-rule with the tapered slice, and a halo below 1 um with its own comparison.
+In that run the spec stage simulated the duty rows on their ten samples at tt only, not at the
+five corners.
+
+The block on Magic's extraction
+-------------------------------
+
+Three ways back into the hour were tried on the tapered design, each measured on one core of
+this machine while other work ran on the rest.
+
+*The duty bench's time step.* A 20 ps maximum step took the tt run from 214 s to 175 s, but moved
+the step ratio from 1.22 to 3.10 and the best error from 0.043 to 0.057 points, so it fails the
+convergence rule and the bench keeps 10 ps. The run at 10 ps spends 173 s of its 214 s in device
+evaluation (11626 time points, 3.6 iterations each), 24 s in factoring and 4 s in solving, and the
+same bench on the merged klayout-pex netlists of its cells (114 transistor instances against 428)
+ran in 52 s, so its time follows the transistors that Magic writes, one per finger.
+
+*klayout-pex on the block.* Run under a profiler at a 1 um halo it took 29 minutes, 25 of them in
+the 2.5D engine's sidewall and fringe passes (doc/extraction.rst, The block on Magic's
+extraction). A 0.5 um halo took 24.4 minutes, and a copy of the layout with the Metal1 rails cut at
+every slice boundary was no faster. No setting of the engine brings it near the ten minutes that
+the faults would leave, so the block's simulation netlist now comes from Magic, which extracts and
+merges it in 44 s.
+
+*Fewer fingers in lo_tree.* The tree was redrawn with fingers up to 20 um (NMOS) and 12.6 um
+(PMOS), from 149 transistors to 88 (doc/scpa6.rst). Run side by side on two cores of the loaded
+machine, the duty bench at tt took 239 s with the old tree and 201 s with the new one, and two
+earlier pairs read 251 against 197 s and 285 against 225 s, so about a fifth less. The transistors
+fell by 28% but the resistors of Magic's extraction of the tree doubled (1430 against 740), and
+factoring rose from 24 to 31 s.
+
+The faults of a row with samples run one at a time. The nested sign-off of tuner_step_missized
+is called with ``-j 1``, and with that only one ngspice process runs: in the CI run above on 6
+cores, the ten samples' transients ended 297, 262, 277, 260, 302, 302, 266, 279, 266 and 285 s
+after the one before. The fault therefore costs ten duty runs back to back, and the spec stage two
+rounds of runs on 8 cores, five on 2.
+
+CI_TABLE
+

@@ -239,54 +239,55 @@ predriver and the slice's two added inverters. The runs ``signoff sim signoff/sc
      - sf
      - fs
    * - duty at state 20, A / B, %
-     - 50.11 / 50.22
-     - 46.82 / 46.90
-     - 49.72 / 49.72
-     - 48.84 / 48.93
-     - 50.92 / 50.99
+     - 50.06 / 50.23
+     - 46.61 / 46.70
+     - 49.82 / 49.82
+     - 48.78 / 48.89
+     - 50.96 / 51.02
    * - tuner range at the probe (path A), %
-     - 47.85 to 52.44
-     - 40.51 to 52.97
-     - 48.27 to 51.18
-     - 46.59 to 51.19
-     - 48.65 to 53.24
+     - 47.77 to 52.41
+     - 40.37 to 52.74
+     - 48.38 to 51.28
+     - 46.50 to 51.13
+     - 48.66 to 53.26
    * - best error (duty.error_pct), points
-     - 0.022
-     - 0.121
-     - 0.012
-     - 0.037
-     - 0.039
+     - 0.056
+     - 0.125
+     - 0.002
+     - 0.045
+     - 0.061
    * - state chosen, A / B
-     - 19 / 18
+     - 20 / 18
      - 30 / 30
-     - 23 / 23
-     - 29 / 29
+     - 22 / 22
+     - 30 / 30
      - 12 / 11
    * - largest step over the mean fine step (duty.step_ratio)
-     - 1.29
+     - 1.23
      - 1.10
      - 1.04
-     - 1.28
-     - 1.17
+     - 1.29
+     - 1.15
    * - phase error after tuning (duty.phase_error_deg), degrees
-     - 0.56
-     - 0.23
+     - 0.90
+     - 0.27
      - 0.00
-     - 0.56
-     - 0.39
+     - 0.58
+     - 0.41
    * - latency LO pin to probe, ps
-     - 472
-     - 713
-     - 335
-     - 469
-     - 477
+     - 473
+     - 716
+     - 336
+     - 470
+     - 478
 
-With the first slice and the tree without its taper, the latency was 371 ps at tt and 562 ps at
-ss_hot, and state 20 read 50.50% at tt and 48.51% at ss_hot. The longer path moves the untuned
-duty cycle most at ss_hot (46.8% at state 20), where 50% now falls at state 30 of 39 with 3.0
-points of range to spare. The least room between 50% and an end of the range is 1.18 points
-(ff_cold, high end), then 1.19 (sf, high end) and 1.35 (fs, low end), so the tuner was left as
-it was.
+These runs are of the tree redrawn with fewer, longer fingers. With the first slice and the tree
+without its taper, the latency was 371 ps at tt and 562 ps at ss_hot, and state 20 read 50.50% at
+tt and 48.51% at ss_hot. The longer path moves the untuned duty cycle most at ss_hot (46.6% at
+state 20), where 50% falls at state 30 of 39 with 2.7 points of range to spare. The least room
+between 50% and an end of the range is 1.13 points (sf, high end), then 1.28 (ff_cold, high end)
+and 1.34 (fs, low end), so the tuner was left as it was. The redrawn tree moved state 20 by at
+most 0.21 point from the tree before it (ss_hot), and the least room from 1.18 to 1.13 points.
 
 The bench runs with a 10 ps maximum step, and with 2.5 ps at ff_cold, where a fine step is only
 0.1 points (0.4 ps) and the step ratio read 1.78 with 10 ps, 1.57 with 5 ps and 1.49 with 2.5 ps

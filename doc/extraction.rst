@@ -43,7 +43,7 @@ many jobs as the machine has cores. For one cell:
    hierarchical layout into a netlist whose wiring capacitors sit at the top level but name the
    inner nets of each subcell as inside the subcell, so the inner nets of all 128 switch slices of
    scpa6 became two nets (``$2`` and ``$3``). A flat layout has no such nets.
-#. Runs ``kpex extract --pdk ihp-sg13g2 --2.5D --mode CC --blackbox true --halo 1``. With
+#. Runs ``kpex extract --pdk ihp-sg13g2 --2.5D --mode CC --blackbox true --halo 8``. With
    ``--blackbox true`` each MIM stays a cap_cmim device, so that the kit's model and its mismatch
    apply, and only the wiring around it is extracted. Without it the MIM of every unit comes out
    as a plain 45 fF capacitor.
@@ -148,19 +148,27 @@ KLU, one thread, code 63, tuner states 15 and 16) read:
      - 142.28
      - 10.56
 
-``make kpex`` therefore runs at 1 um since the tapered slice, because 2 um no longer leaves room
-for signoff in CI's hour. Against 2 um it moves the fundamental by 0.2 mV, the skew of the coded
-units by 0.17 degree and the probe phase by 0.37 degree, all well inside the margins of the
-skew and INL targets. The figures of doc/sizing.rst for the tapered block come from the 2 um
-netlist. Before the tapered slice we took 2 um, which brought the run to about a quarter of an hour. Against the process stack's
-8 um it moves the block's fundamental by 2.5 mV (0.7%), the A-B phase at the coded units by 0.46
+For a while after the tapered slice ``make kpex`` ran at 1 um, because 2 um no longer left room
+for signoff in CI's hour. Against 2 um that moved the block's fundamental by 0.2 mV, the skew of
+the coded units by 0.17 degree and the probe phase by 0.37 degree. Before the tapered slice we
+took 2 um, which brought the run to about a quarter of an hour. Against the process stack's 8 um
+that moves the block's fundamental by 2.5 mV (0.7%), the A-B phase at the coded units by 0.46
 degree and at the probes by 0.3 degree, and the duty cycles by at most 0.04 point. These moves are
 of the size of the differences between Magic's extraction and klayout-pex's at one halo (1.4 mV and
 0.95 degree at tt, below), but larger than a tenth of the margins that the time step was held to
 (0.29 mV of fundamental), so the absolute fundamental of the block carries about 1% from the
 extraction alone. The shorter halo finds more wiring capacitance, not less, because klayout-pex
 puts the whole fringe onto the nearer shapes. The DNL and INL rows compare codes of one transient
-on one netlist, where most of a change common to every unit cancels.
+on one netlist, where most of a change common to every unit cancels. The figures of
+doc/sizing.rst for the tapered block on klayout-pex's netlist come from the 2 um netlist.
+
+The 1 um halo turned out to blind the weights bench. At the 10.79 x 11.6 um pitch the unit plates
+are 5.4 um apart, and cap_array's netlist at 1 um gave every unit exactly the same wiring, so the
+bench read a worst bit error of 1.6e-10 LSB at tt, against 0.0098 LSB at 2 um and 0.0084 LSB at
+8 um (``signoff sim signoff/scpa6.toml weights --corner tt --samples 0`` on each netlist). Since
+the block is extracted by Magic, klayout-pex only extracts the small cells, and ``make kpex`` runs
+at the process stack's 8 um: cap_array in 29 s, mos_sampler in 32 s, lo_tree in 67 s and the
+others in under 20 s, each on one core beside the tests.
 
 Merged fingers: m against ng
 ----------------------------

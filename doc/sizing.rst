@@ -333,6 +333,56 @@ the switch buys 1.6 dB of output power (14.0 dBm at tt). It costs supply current
 full code against 72 mA, because every enabled slice now toggles 119 um of inverter gate instead
 of 17 um, and the block bench's efficiency falls from 19.9% to 12.6% at tt.
 
+The signed-off block
+~~~~~~~~~~~~~~~~~~~~
+
+The table above is of the klayout-pex netlist and the tree before it was redrawn with fewer
+fingers. The block as signed off, on Magic's netlist with merged fingers (doc/extraction.rst) and
+with the redrawn tree, ran the same script with the states that the duty bench chose for the
+redrawn tree (``--states tt=20/18,ss_hot=30/30,ff_cold=22/22``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - skew at code 63, LSB / MSB pair, degrees
+     - 1.10 / 1.34
+     - 2.53 / 2.85
+     - 0.84 / 1.01
+   * - skew at code 32, MSB pair, degrees
+     - 0.38
+     - 0.41
+     - 0.46
+   * - fundamental at code 63 / 32, mV
+     - 452.81 / 231.61
+     - 379.74 / 195.84
+     - 509.96 / 260.02
+   * - INL at code 32 implied by the two, LSB
+     - 0.224
+     - 0.490
+     - 0.123
+   * - duty at PROBE_A / PROBE_B, code 63, %
+     - 50.49 / 50.31
+     - 51.01 / 50.90
+     - 50.37 / 50.27
+   * - A-B phase at the probes less 60, code 63, degrees
+     - -1.65
+     - -3.03
+     - -0.73
+   * - supply current at code 63 / 32, mA
+     - 168.7 / 92.5
+     - 142.4 / 80.0
+     - 193.6 / 105.2
+
+Against the klayout-pex netlist, Magic's reads about 0.8% more fundamental at both codes, and its
+INL at code 32 is 0.08 to 0.12 LSB higher, still inside 0.6 LSB. Against Magic's netlist with the
+tree before it (doc/extraction.rst, The block on Magic's extraction, where tt ran at states 19/18),
+the redrawn tree moved the fundamental by at most 0.02 mV, the skews by at most 0.11 degree and
+the probes' duty by at most 0.27 point.
+
 The skew in the block is the load-current skew of the row less the A-B phase that the paths
 themselves leave at the probes. The probes carry no series current, and they sit 1 to 3 degrees
 short of 60 with the tuners at the duty bench's states, which is the difference between the

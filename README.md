@@ -168,14 +168,15 @@ included. Tree A sits left of the array and its copy turned by 180 degrees right
 every leaf lands on exactly one slice of its half. The two duty_tuner_n sit side by side below
 the array, in the same orientation and one guard ring, and their outputs reach the two trees by
 Metal4 routes of the same length (about 185 um). The LO inputs reach the tuners by routes of the same
-shape. A p+ guard ring on VSS surrounds the block, which covers 23161 um2 with its pins.
+shape. A p+ guard ring on VSS surrounds the block, which covers 38359 um2 with its pins.
 
-At full code at tt, with the tuners at the duty bench's states, the block puts 371.6 mV of
-fundamental across the 4 Ohm load (12.4 dBm) on its klayout-pex netlist, 90% of what
-`alfscpaprims.sizing` predicts (`signoff sim signoff/scpa6.toml block --corner tt --samples 0`).
-The supply grid drops at most 43 mV at the ss_hot peak of all 128 slices, and 79 NMOS decaps
-hold 14.4 pF between VDD and VSS. doc/scpa6.rst has the floorplan and these figures with the runs
-that made them, and doc/budget.rst the block's simulation cost.
+At full code at tt, with the tuners at the duty bench's states (20 and 18), the block puts
+452.8 mV of fundamental across the 4 Ohm load (14.1 dBm) on its signed-off netlist (Magic's
+extraction with merged fingers), 94% of what `alfscpaprims.sizing` predicts
+(`python benches/studies/block_codes.py FOLDER --states tt=20/18`, doc/sizing.rst). The skew of
+the coded units at full code is at most 2.5 degrees and the INL at code 32 implied by codes 63 and
+32 at most 0.49 LSB at tt and ss_hot. doc/scpa6.rst has the floorplan and the supply figures with
+the runs that made them, and doc/budget.rst the block's simulation cost.
 
 | Port | Direction | Description |
 |---|---|---|
