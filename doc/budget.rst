@@ -638,8 +638,8 @@ should stay near 50 minutes. Both are projections, not runs.
 The tapered slice
 -----------------
 
-The tapered slice, the LO taper and the larger pitch do not fit CI's hour yet, and this state
-is kept on a branch until they do. ``.ci/run`` ran from clean clones with empty HOMEs on
+The tapered slice, the LO taper and the larger pitch did not fit CI's hour at first, and that
+state was kept on a branch until the next section's changes. ``.ci/run`` ran from clean clones with empty HOMEs on
 commit 56c9104, on cores 2 to 7 (``taskset -c 2-7``) and on cores 0 and 1 at the same time.
 Both runs were green, with every fault caught: 88 minutes on 6 cores, past the hour, and 103
 minutes on 2 cores, inside the 110 allowed:
@@ -715,5 +715,47 @@ cores, the ten samples' transients ended 297, 262, 277, 260, 302, 302, 266, 279,
 after the one before. The fault therefore costs ten duty runs back to back, and the spec stage two
 rounds of runs on 8 cores, five on 2.
 
-CI_TABLE
+*CI.* ``.ci/run`` from clean clones with empty HOMEs, on cores 0 to 5 (``taskset -c 0-5``) and on
+cores 6 and 7 at the same time, on commit 2809e20 (the block on Magic's netlist, the redrawn tree,
+klayout-pex of the small cells at 1 um) and on 729a93b (the same with the small cells at 8 um, and
+documents). Every run was green, with all five faults caught:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 6 cores, 2809e20, s
+     - 2 cores, 2809e20, s
+     - 6 cores, 729a93b, s
+     - 2 cores, 729a93b, s
+   * - venvs, layout, then the extractions beside pytest (1135 tests, one listed miss)
+     - 136
+     - 194
+     - 142
+     - 214
+   * - spec stage (weights at five corners and the duty rows' ten samples at tt, with drc, lvs
+       and pex beside it)
+     - 480
+     - 1286
+     - 415
+     - 972
+   * - faults (tuner_step_missized runs its ten duty samples one after another)
+     - 2436
+     - 2251
+     - 1721
+     - 1756
+   * - whole ``.ci/run``
+     - 3053 (50 min 53 s)
+     - 3731 (62 min 11 s)
+     - 2278 (37 min 58 s)
+     - 2942 (49 min 2 s)
+
+The faults now set most of the run: ten duty runs back to back, of 221 to 257 s in the first
+6-core run and of 153 to 203 s in the second. Beside the first ran the 2-core run's spec stage
+and, during its build and spec stage, other simulations of ours; beside the second ran only the
+2-core run. On 8 cores the
+spec stage takes two rounds of duty runs and the faults stay one at a time, so the 8-core run
+should take about as long as the 6-core one, with the 10% spread seen between earlier runs on 8
+cores. The amam and hd3 benches will add their own faults beside this one (design review, finding
+18).
 

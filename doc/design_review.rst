@@ -356,6 +356,8 @@ budget is set from measured costs. One reviewer worked cases through the change 
        (Slice against the load-current skew).
      - ``benches/studies/block_codes.py`` on the klayout-pex netlist of the block at tt,
        ss_hot and ff_cold (doc/sizing.rst, The block with the tapered slice): skew at full code 1.03, 2.33 and 0.51 degrees and INL at code 32 of 0.144, 0.375 and 0.138 LSB, against 11.9 degrees and 1.56 LSB at tt with the first slice.
+       On the signed-off block (Magic's netlist, the redrawn tree): skew 1.10, 2.53 and 0.84
+       degrees, INL 0.224, 0.490 and 0.123 LSB.
        The rows inl and hd3 hold it once their benches land (not built yet).
    * - 15
      - Twice the drive misses at ss_hot. The row's skew at ss_hot times the drive scale s is
@@ -389,7 +391,9 @@ budget is set from measured costs. One reviewer worked cases through the change 
      - The block is simulated on the klayout-pex netlist with fingers merged with m and KLU
        (doc/extraction.rst), at 5.6 to 7.2 s per ns at the five corners with the first slice.
      - doc/budget.rst, with ``.ci/run`` timed on 8 and on 2 cores at each landing that adds a
-       bench: with the tapered slice CI did not fit the hour yet (Run times, The tapered slice), so that state is kept off main.
+       bench. With the tapered slice CI took 89 minutes on 6 cores until the block moved to
+       Magic's netlist and the tree was redrawn with fewer fingers (findings 18 to 23): 38 to 51
+       minutes on 6 cores and 49 to 62 on 2 (Run times, The block on Magic's extraction).
 
 Findings of the review of the extraction change
 -----------------------------------------------
