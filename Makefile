@@ -91,7 +91,7 @@ magic: build/magic/scpa6.spice
 
 build/magic/scpa6.spice: build/gds/scpa6.gds build/netlist/scpa6.spice alfscpaprims/magic.py alfscpaprims/kpex.py | $(VENV)/.installed
 	@mkdir -p $(@D)
-	$(PYTHON) -m alfscpaprims.magic scpa6 --gds $< --schematic build/netlist/scpa6.spice --work build/magic/scpa6 -o $@
+	$(PYTHON) -m alfscpaprims.magic scpa6 --gds $< --schematic $(word 2,$^) --work build/magic/scpa6 -o $@
 
 kpex-venv: $(KPEX_VENV)/.installed
 

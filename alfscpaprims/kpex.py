@@ -583,37 +583,45 @@ def flat_layout(source, target, cell):
     return copied
 
 
-def extract(cell, gds, schematic_path, output, work, kpex=KPEX, halo=HALO_UM):
-    kpex = find_kpex(kpex)
+def prepare(cell, gds, schematic_path, work):
+    """The schematic, the work folder and the flat labelled copy of the layout that an extractor reads."""
     gds = Path(gds)
     if not gds.is_file():
         raise ExtractionError(f"{gds}: no such layout")
     schematic = read_schematic(schematic_path, cell)
-    work = Path(work)
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-
     labelled = work / f"{cell}.gds"
     flat_layout(gds, labelled, cell)
+    return schematic, work, labelled
 
-    raw_path = work / "run" / f"{cell}__{cell}" / f"{cell}_k25d_pex_netlist.spice"
-    raw_path.unlink(missing_ok=True)
-    log = work / "kpex.log"
+
+def run_logged(command, log, tool, cell, raw, cwd=None):
+    """Run an extractor into its log; it must end well and leave its netlist."""
+    raw.unlink(missing_ok=True)
+    with open(log, "w") as stream:
+        result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, cwd=cwd)
+    if result.returncode != 0:
+        raise ExtractionError(f"{tool} failed on {cell} (exit {result.returncode}), see {log}")
+    if not raw.is_file():
+        raise ExtractionError(f"{tool} wrote no netlist for {cell}, see {log}")
+
+
+def extract(cell, gds, schematic_path, output, work, kpex=KPEX, halo=HALO_UM):
+    kpex = find_kpex(kpex)
+    schematic, work, labelled = prepare(cell, gds, schematic_path, work)
+
+    raw = work / "run" / f"{cell}__{cell}" / f"{cell}_k25d_pex_netlist.spice"
     # MIMs stay devices (--blackbox), so that the kit's model and its mismatch apply to them
     command = [kpex, "extract", "--pdk", tech.KIT, "--2.5D", "--mode", "CC", "--blackbox", "true",
                "--halo", f"{halo:g}", "--threads", "1", "--gds", str(labelled),
                "--schematic", str(Path(schematic_path).resolve()), "--cell", cell,
                "--out-dir", str(work / "run")]
-    with open(log, "w") as stream:
-        result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise ExtractionError(f"klayout-pex failed on {cell} (exit {result.returncode}), see {log}")
-    if not raw_path.is_file():
-        raise ExtractionError(f"klayout-pex wrote no netlist for {cell}, see {log}")
+    run_logged(command, work / "kpex.log", "klayout-pex", cell, raw)
 
-    netlist = convert(read_spice(raw_path), schematic)
-    version = kpex_version(kpex)
+    netlist = convert(read_spice(raw), schematic)
     write_spice(netlist, output, [
-        f"{cell}, extracted by klayout-pex {version} (2.5D engine, capacitance only, halo {halo:g} um)",
+        f"{cell}, extracted by klayout-pex {kpex_version(kpex)} (2.5D engine, capacitance only, halo {halo:g} um)",
         f"written by alfscpaprims.kpex from {gds}, fingers merged with m"])
     return netlist
 

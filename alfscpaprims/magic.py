@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .kpex import ExtractionError, convert, flat_layout, read_schematic, read_spice, write_spice
+from .kpex import ExtractionError, convert, prepare, read_spice, run_logged, write_spice
 
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 
@@ -48,29 +48,13 @@ def extract(cell, gds, schematic_path, output, work, magic="magic", magicrc=MAGI
         raise ExtractionError(f"Magic not found: {magic}")
     if not Path(magicrc).is_file():
         raise ExtractionError(f"{magicrc}: no Magic setup of the kit")
-    gds = Path(gds)
-    if not gds.is_file():
-        raise ExtractionError(f"{gds}: no such layout")
-    schematic = read_schematic(schematic_path, cell)
-    work = Path(work).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-
-    # flat, with only the cell's own port labels, as for klayout-pex
-    labelled = work / f"{cell}.gds"
-    flat_layout(gds, labelled, cell)
+    schematic, work, labelled = prepare(cell, gds, schematic_path, work)
 
     raw = work / f"{cell}_magic.spice"
-    raw.unlink(missing_ok=True)
     commands = work / "extract.tcl"
     commands.write_text(script(labelled, cell, work, raw))
-    log = work / "magic.log"
-    with open(log, "w") as stream:
-        result = subprocess.run([found, "-dnull", "-noconsole", "-rcfile", str(magicrc), str(commands)],
-                                stdout=stream, stderr=subprocess.STDOUT, cwd=work)
-    if result.returncode != 0:
-        raise ExtractionError(f"Magic failed on {cell} (exit {result.returncode}), see {log}")
-    if not raw.is_file():
-        raise ExtractionError(f"Magic wrote no netlist for {cell}, see {log}")
+    run_logged([found, "-dnull", "-noconsole", "-rcfile", str(magicrc), str(commands)],
+               work / "magic.log", "Magic", cell, raw, cwd=work)
 
     netlist = convert(read_spice(raw), schematic, tool="magic")
     write_spice(netlist, output, [

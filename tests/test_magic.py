@@ -1,34 +1,16 @@
-import os
 import shutil
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from alfscpaprims import design, kpex, magic
+from test_kpex import fake_kpex, labelled_gds
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SCHEMATIC = CASES / "kpex_buf_schematic.spice"
 SLICE_GDS = ROOT / "build" / "gds" / "switch_slice.gds"
 SLICE_SCHEMATIC = ROOT / "build" / "netlist" / "switch_slice.spice"
-
-
-def labelled_gds(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("buf")
-    cell.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))
-    cell.shapes(layout.layer(8, 2)).insert(db.Text("A", 500, 500))
-    layout.write(str(path))
-    return path
-
-
-def fake_magic(tmp_path, body):
-    tool = tmp_path / "magic"
-    tool.write_text("#!/bin/sh\n" + body + "\n")
-    tool.chmod(0o755)
-    return tool
 
 
 def run_extract(tmp_path, tool, magicrc=magic.MAGICRC):
@@ -45,23 +27,23 @@ def test_missing_magic_fails(tmp_path):
 
 def test_missing_kit_setup_fails(tmp_path):
     with pytest.raises(kpex.ExtractionError, match="no Magic setup"):
-        run_extract(tmp_path, fake_magic(tmp_path, "exit 0"), magicrc=tmp_path / "none.magicrc")
+        run_extract(tmp_path, fake_kpex(tmp_path, "exit 0"), magicrc=tmp_path / "none.magicrc")
 
 
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(kpex.ExtractionError, match="no such layout"):
         magic.extract("buf", tmp_path / "none.gds", SCHEMATIC, tmp_path / "out.spice", tmp_path / "work",
-                      magic=fake_magic(tmp_path, "exit 0"))
+                      magic=fake_kpex(tmp_path, "exit 0"))
 
 
 def test_magic_error_fails(tmp_path):
     with pytest.raises(kpex.ExtractionError, match="exit 2"):
-        run_extract(tmp_path, fake_magic(tmp_path, "exit 2"))
+        run_extract(tmp_path, fake_kpex(tmp_path, "exit 2"))
 
 
 def test_magic_without_netlist_fails(tmp_path):
     with pytest.raises(kpex.ExtractionError, match="wrote no netlist"):
-        run_extract(tmp_path, fake_magic(tmp_path, "exit 0"))
+        run_extract(tmp_path, fake_kpex(tmp_path, "exit 0"))
 
 
 def test_script_extracts_coupling_without_resistance(tmp_path):
