@@ -472,3 +472,22 @@ it with Magic, ngspice and the kit's models, given the plan, the change and the 
        signed off on, and every figure keeps the name of the netlist it came from. The plan's
        Extraction section is not the project's to edit, so this table records the departure.
      - This table.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - An LO narrower than 50% at LO_A and LO_B, as from the kit's sg13g2_buf_4, leaves 50%
+       outside the tuners' range at ss_hot. The documents did not state the drive.
+     - medium
+     - The README's port table of scpa6 states it.
+     - The README.

@@ -149,10 +149,11 @@ probe. Even rows have one unit pitch (10.79 um) of Metal3 more than odd rows.
 benches/duty.sp simulates the matched pair of extracted tuners, both extracted trees and, per
 path, one extracted switch_slice with its unit capacitor at the probe's leaf. The other 63
 leaves' LO input charge (17.1 fF each at tt) sits at the row ports. LO_A and LO_B are 2.4 GHz
-square waves 60 degrees apart. Both tuners step through the 40 states, 4 LO periods each, and
-`alfscpaprims.measure.duty` takes each state's duty over two whole probe periods, one period
-after the measured latency. It prints duty.error_pct, duty.step_ratio and
-duty.phase_error_deg (the rows duty_trim, tuner_step and phase) with both paths' curves.
+ideal square waves of 50% duty with 30 ps ramps, 60 degrees apart. Both tuners step through the
+40 states, 4 LO periods each, and `alfscpaprims.measure.duty` takes each state's duty over two
+whole probe periods, one period after the measured latency. It prints duty.error_pct,
+duty.step_ratio and duty.phase_error_deg (the rows duty_trim, tuner_step and phase) with both
+paths' curves.
 
 At the five corners without mismatch the best duty error reads 0.015 to 0.079 points (limit
 0.5) and the largest step 1.07 to 1.49 mean fine steps (limit 2). Over 20 mismatch samples at
@@ -180,13 +181,18 @@ the runs that made them, and doc/budget.rst the block's simulation cost.
 
 | Port | Direction | Description |
 |---|---|---|
-| LO_A, LO_B | input | LO of half A, and of half B 60 degrees later, Metal2 at the bottom edge |
+| LO_A, LO_B | input | LO of half A, and of half B 60 degrees later: each a 2.4 GHz square wave of 50% duty with edges of about 30 ps (the duty bench's sources); Metal2 at the bottom edge |
 | B[5:0] | input | amplitude code, static; the 2^k units of bit k of each half follow B[k] |
 | DCA[3:0], DFA[6:0] | input | coarse and fine thermometer code of tuner A (a device is on when its bit is high) |
 | DCB[3:0], DFB[6:0] | input | the same for tuner B |
 | TOP | output | common top plate, TopMetal2 at the top edge of the array |
 | PROBE_A, PROBE_B | output | bottom plate of each probe unit, Metal2 at its landing |
 | VDD, VSS | supply | the four Metal3 collectors under the bottom and top dummy rows |
+
+The tuners only narrow the pulse, from its state-39 width to its state-0 width, and at the
+corners an end of that range lies close to 50%: in the duty bench's runs at the five corners the
+nearer end is 1.13 to 2.74 points from 50% on path A (Characterisation, Duty tuner pair). So the
+LO must arrive at 50% duty. An LO driven through the kit's sg13g2_buf_4 fails the duty row at ss_hot.
 
 The code enables run on Metal3, one track per bit in the band under each core row, and come in on
 Metal4 buses in the left dummy column, so that Metal4 stays free over the slices. The supply grid
