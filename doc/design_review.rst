@@ -486,8 +486,8 @@ Later findings
      - Fix
      - Covered by
    * - 24
-     - An LO narrower than 50% at LO_A and LO_B, as from the kit's sg13g2_buf_4, leaves 50%
-       outside the tuners' range at ss_hot. The documents did not state the drive.
+     - An LO narrower than 50% at LO_A, LO_B, as from the kit's sg13g2_buf_4, leaves 50%
+       outside the tuners' range at ss_hot.
      - medium
-     - The README's port table of scpa6 states it.
-     - The README.
+     - The README's port table states the drive.
+     - No run: no bench buffers the LO.

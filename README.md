@@ -190,9 +190,9 @@ the runs that made them, and doc/budget.rst the block's simulation cost.
 | VDD, VSS | supply | the four Metal3 collectors under the bottom and top dummy rows |
 
 The tuners only narrow the pulse, from its state-39 width to its state-0 width, and at the
-corners an end of that range lies close to 50%: in the duty bench's runs at the five corners the
-nearer end is 1.13 to 2.74 points from 50% on path A (Characterisation, Duty tuner pair). So the
-LO must arrive at 50% duty. An LO driven through the kit's sg13g2_buf_4 fails the duty row at ss_hot.
+corners an end of that range lies close to 50% (Characterisation, Duty tuner pair, gives the room
+at each corner), so the LO must arrive at 50% duty. An LO driven through the kit's sg13g2_buf_4
+fails the duty row at ss_hot.
 
 The code enables run on Metal3, one track per bit in the band under each core row, and come in on
 Metal4 buses in the left dummy column, so that Metal4 stays free over the slices. The supply grid
