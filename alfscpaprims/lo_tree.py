@@ -181,7 +181,6 @@ STRAP_HALF = 0.155
 RISER_HALF = 0.1
 ACTIV_OFFSET = 0.25
 STRIP_MARGIN = 0.1
-M1_SPACE = 0.2
 BAR_PITCH = 1.0
 RAIL = 0.6
 RAIL_CLEAR = 0.4
@@ -224,7 +223,7 @@ class Inverter:
     @property
     def step(self):
         """Gate bar to gate bar when another inverter stands right above."""
-        return snap(self.top + 2 * STRAP_HALF + M1_SPACE)
+        return snap(self.top + 2 * STRAP_HALF + RULES["M1.e"])
 
     @property
     def finger(self):

@@ -358,6 +358,14 @@ def test_stages_stand_in_one_stack_from_in():
     assert lo_tree.root_y() - trunk == pytest.approx(lo_tree.TRUNK_ROOT, abs=1e-9)
 
 
+@pytest.mark.parametrize("inverter", lo_tree.STACK[:-1])
+def test_stacked_gate_straps_keep_the_wide_metal1_space(inverter):
+    # the straps are 0.31 um wide and run side by side for microns, so M1.e applies
+    strap = 2 * lo_tree.STRAP_HALF
+    assert strap > 0.3
+    assert inverter.step - inverter.top - strap == pytest.approx(tech.RULES["M1.e"], abs=1e-9)
+
+
 def trunk_reach():
     """The root's lowest and highest heights on the trunk, from the trunk's lower gate bar."""
     ranges = lo_tree.via_ranges(lo_tree.TRUNK_INVERTER)

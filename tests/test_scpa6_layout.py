@@ -65,7 +65,7 @@ def test_free_x_clears_straps_and_taps(x):
     found = scpa6.free_x(x)
     local = found - round(found // design.PITCH_X) * design.PITCH_X
     half = 0.3
-    space = RULES["Mn.b"]
+    space = RULES["Mn.e"]
     strap_left, strap_right = scpa6.boundary_strap(1)
     strap_left -= design.PITCH_X
     strap_right -= design.PITCH_X
@@ -80,15 +80,15 @@ def test_free_x_clears_straps_and_taps(x):
 
 
 def test_free_x_picks_the_nearer_slot_either_side():
-    # slots 0.61 to 3.155 um (strap to decap tap), 4.475 to 4.585 (tap to dummy strap) and 6.205
-    # to 8.98 (dummy strap to the next strap) from the column's left boundary
+    # slots 0.64 to 3.125 um (strap to decap tap), 4.505 to 4.555 (tap to dummy strap) and 6.235
+    # to 8.95 (dummy strap to the next strap) from the column's left boundary
     column = 5 * design.PITCH_X
     assert scpa6.free_x(column + 1.0) == pytest.approx(column + 1.0)
     assert scpa6.free_x(column + 7.0) == pytest.approx(column + 7.0)
-    assert scpa6.free_x(column + 3.5) == pytest.approx(column + 3.155)
-    assert scpa6.free_x(column + 4.2) == pytest.approx(column + 4.475)
-    assert scpa6.free_x(column + 5.5) == pytest.approx(column + 6.205)
-    assert scpa6.free_x(column + 9.5) == pytest.approx(column + 8.98)
+    assert scpa6.free_x(column + 3.5) == pytest.approx(column + 3.125)
+    assert scpa6.free_x(column + 4.2) == pytest.approx(column + 4.505)
+    assert scpa6.free_x(column + 5.5) == pytest.approx(column + 6.235)
+    assert scpa6.free_x(column + 9.5) == pytest.approx(column + 8.95)
 
 
 def test_enable_band_clears_the_landing_and_tree_b():

@@ -160,7 +160,8 @@ def free_bands():
     """Slots in a column, from its left boundary, where a Metal2 wire 0.6 um wide can cross the
     bottom dummy row: clear of the boundary straps, the dummy plates' straps and the decaps' gate
     taps."""
-    keep = RULES["Mn.b"] + 0.3
+    # the wire is wider than 0.39 um and runs for microns beside the straps, so Mn.e applies
+    keep = RULES["Mn.e"] + 0.3
     tap_x = decap_geometry()[4][0]
     landing = ArrayGeometry().landing
     plate = snap((landing[0] + landing[2]) / 2)

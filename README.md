@@ -239,6 +239,15 @@ the generator.
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | doc/ | sizing, characterisation, design review findings, run times |
 
+The decks that signoff's DRC runs have no rule for the space beside a wide line, and the kit's
+own rule tables for it (M1.e and Mn.e) report nothing on a layout that breaks it. The rule asks
+for 0.22 um beside a Metal1 line wider than 0.3 um and 0.24 um beside a Metal2 to Metal5 line
+wider than 0.39 um, wherever the two run side by side for more than 1 um. The generators keep
+these spaces themselves. The LO tree's stacked gate straps (0.31 um) stand M1.e apart, and the
+block's 0.6 um Metal2 supply straps keep Mn.e from the column-boundary straps, the decap taps and
+the dummy plates' straps. The tests of lo_tree and scpa6 hold these two places, and no check in
+CI looks for the rule anywhere else.
+
 ## Building and signing off
 
 The project needs the tool `signoff`, which judges what the project builds: the kit's DRC,
