@@ -239,8 +239,9 @@ the generator.
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | doc/ | sizing, characterisation, design review findings, run times |
 
-The decks that signoff's DRC runs have no rule for the space beside a wide line, and the kit's
-own rule tables for it (M1.e and Mn.e) report nothing on a layout that breaks it. The rule asks
+The decks that signoff's DRC runs have no rule for the space beside a wide line. The kit's own
+rule tables for it (M1.e and Mn.e) check each metal against its own wide part, which in KLayout
+0.30.8 flags no such pair. The rule asks
 for 0.22 um beside a Metal1 line wider than 0.3 um and 0.24 um beside a Metal2 to Metal5 line
 wider than 0.39 um, wherever the two run side by side for more than 1 um. The generators keep
 these spaces themselves. The LO tree's stacked gate straps (0.31 um) stand M1.e apart, and the
